@@ -1,0 +1,112 @@
+* dogleg_vref loop gain at code 16
+
+vdda vdda 0 dc {vdd}
+
+* trim code 16 through 1 kOhm
+vbit4 bit4 0 dc {dvdd}
+vbit3 bit3 0 dc 0
+vbit2 bit2 0 dc 0
+vbit1 bit1 0 dc 0
+vbit0 bit0 0 dc 0
+rbit4 bit4 trim4 1k
+rbit3 bit3 trim3 1k
+rbit2 bit2 trim2 1k
+rbit1 bit1 trim1 1k
+rbit0 bit0 trim0 1k
+
+* cells wired as in dogleg_vref, gate split at the probe
+xcore vdda 0 gate_core casc va vb tail d1 d2 vref vref_core
+xamp vdda 0 gate_amp casc tail d1 d2 vref_amp
+xstart vdda 0 va vref_startup
+xtrim vref 0 trim4 trim3 trim2 trim1 trim0 vref_trim
+
+* Copy of the wire loads in spice/dogleg_vref.spice; change both together.
+* The gate load sits on the core side of the probe.
+cwire_gate gate_core 0 60f
+cwire_casc casc 0 30f
+cwire_va va 0 25f
+cwire_vb vb 0 25f
+cwire_tail tail 0 15f
+cwire_d1 d1 0 15f
+cwire_d2 d2 0 15f
+cwire_vref vref 0 20f
+
+* Tian probe, zero at DC
+vprobe gate_core gate_amp dc 0 ac 1
+iprobe 0 gate_core dc 0 ac 0
+
+* buffer gate and filter capacitor
+xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
+xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
+
+.control
+option reltol=1e-4 method=gear
+save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xstart.xmins.nsg13_hv_pmos[ids] @n.xcore.xmp3.nsg13_hv_pmos[ids]
+
+* check the operating point
+op
+set op_plot = $curplot
+let vref_op = v(vref)
+let inject_op = @n.xstart.xmins.nsg13_hv_pmos[ids]
+let branch_op = @n.xcore.xmp3.nsg13_hv_pmos[ids]
+if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
+  echo "vref_op = $&vref_op"
+
+  * voltage injection, then current injection
+  ac dec 20 0.1 1g
+  set voltage_plot = $curplot
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 20 0.1 1g
+  let voltage_ratio = -{$voltage_plot}.v(gate_amp)/{$voltage_plot}.v(gate_core)
+  let current_through = -i(vprobe)
+  let current_ratio = -current_through/(1 + current_through)
+
+  * loop gain, positive at DC for negative feedback
+  let loop_gain = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+  let loop_db = db(loop_gain)
+  let loop_phase = 180/pi*cph(loop_gain)
+  let loop_gain_db = loop_db[0]
+  let loop_sign = real(loop_gain[0])
+
+  * count the unity-gain crossings
+  let above = loop_db gt 0
+  let points = length(above)
+  let flips = above[1,points-1] - above[0,points-2]
+  let crossings = mean(abs(flips))*(points - 1)
+
+  * Each AC run solves its own operating point, so check that both are the same.
+  let branch_op = {$op_plot}.branch_op
+  let branch_voltage = real({$voltage_plot}.@n.xcore.xmp3.nsg13_hv_pmos[ids][0])
+  let branch_current = real(@n.xcore.xmp3.nsg13_hv_pmos[ids][0])
+  let inject_voltage = real({$voltage_plot}.@n.xstart.xmins.nsg13_hv_pmos[ids][0])
+  let inject_current = real(@n.xstart.xmins.nsg13_hv_pmos[ids][0])
+  let branch_error = abs(branch_voltage/branch_op - 1) + abs(branch_current/branch_op - 1)
+  let inject_ac = abs(inject_voltage) + abs(inject_current)
+
+  if (branch_error < 1m) & (inject_ac < 10n)
+    echo "loop_gain_db = $&loop_gain_db"
+    if (loop_sign > 0) & (loop_gain_db > 20) & (abs(crossings - 1) < 0.5)
+      let crossover = 0
+      let crossover_phase = 1e3
+      meas ac crossover when loop_db=0
+      meas ac crossover_phase find loop_phase at=crossover
+      if (crossover > 0) & (crossover_phase < 1e3)
+        let pm_deg = 180 + crossover_phase
+        echo "crossover_hz = $&crossover"
+        echo "pm_deg = $&pm_deg"
+      else
+        echo "measure failed: crossover $&crossover Hz, phase $&crossover_phase deg"
+      end
+    else
+      echo "loop check failed: DC loop gain $&loop_gain_db dB, sign $&loop_sign, $&crossings unity-gain crossings"
+    end
+  else
+    echo "state check failed in the AC runs: branch $&branch_voltage A and $&branch_current A against $&branch_op A, injector $&inject_voltage A and $&inject_current A"
+  end
+else
+  echo "state check failed: vref $&vref_op V, injector $&inject_op A"
+end
+.endc
+
+.end

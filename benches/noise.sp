@@ -1,0 +1,72 @@
+* dogleg_vref output noise at code 16
+
+.include spice/dogleg_vref.spice
+
+* Keep the Sparse solver. KLU gives wrong .noise results.
+.option sparse
+
+* supply, also the noise input
+vdda vdda 0 dc {vdd} ac 1
+
+* trim code 16 through 1 kOhm
+vbit4 bit4 0 dc {dvdd}
+vbit3 bit3 0 dc 0
+vbit2 bit2 0 dc 0
+vbit1 bit1 0 dc 0
+vbit0 bit0 0 dc 0
+rbit4 bit4 trim4 1k
+rbit3 bit3 trim3 1k
+rbit2 bit2 trim2 1k
+rbit1 bit1 trim1 1k
+rbit0 bit0 trim0 1k
+
+xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 dogleg_vref
+
+* buffer gate and filter capacitor
+xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
+xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
+
+.control
+option reltol=1e-4 method=gear
+save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids] onoise_spectrum
+
+* check the operating point
+op
+set op_plot = $curplot
+let vref_op = v(vref)
+let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+let branch_op = @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids]
+if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
+  echo "vref_op = $&vref_op"
+
+  * density at 1 kHz, the 31st point of the sweep
+  noise v(vref) vdda dec 10 1 1meg
+  setplot noise1
+  let vn_1k = 0
+  if abs(frequency[30] - 1k) < 1m
+    let vn_1k = onoise_spectrum[30]
+  end
+
+  * The noise run solves its own operating point, so check that it is the same.
+  let branch_op = {$op_plot}.branch_op
+  let branch_noise = @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids][0]
+  let inject_noise = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0]
+  if (abs(branch_noise/branch_op - 1) < 1m) & (abs(inject_noise) < 10n)
+
+    * R_out alone gives about 50 nV/rtHz. Less means noiseless resistor
+    * models or a density in V^2/Hz.
+    if vn_1k > 50n
+      let vn_1k_uv = 1e6*vn_1k
+      echo "vn_1k_uv = $&vn_1k_uv"
+    else
+      echo "noise check failed: $&vn_1k V/rtHz at 1 kHz"
+    end
+  else
+    echo "state check failed in the noise run: branch $&branch_noise A against $&branch_op A, injector $&inject_noise A"
+  end
+else
+  echo "state check failed: vref $&vref_op V, injector $&inject_op A"
+end
+.endc
+
+.end

@@ -1,0 +1,66 @@
+* dogleg_vref supply rejection at code 16
+
+.include spice/dogleg_vref.spice
+
+* supply with the AC drive
+vdda vdda 0 dc {vdd} ac 1
+
+* trim code 16 through 1 kOhm
+vbit4 bit4 0 dc {dvdd}
+vbit3 bit3 0 dc 0
+vbit2 bit2 0 dc 0
+vbit1 bit1 0 dc 0
+vbit0 bit0 0 dc 0
+rbit4 bit4 trim4 1k
+rbit3 bit3 trim3 1k
+rbit2 bit2 trim2 1k
+rbit1 bit1 trim1 1k
+rbit0 bit0 trim0 1k
+
+xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 dogleg_vref
+
+* buffer gate and filter capacitor
+xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
+xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
+
+.control
+option reltol=1e-4 method=gear
+save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids]
+
+* check the operating point
+op
+set op_plot = $curplot
+let vref_op = v(vref)
+let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+let branch_op = @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids]
+if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
+  echo "vref_op = $&vref_op"
+
+  * rejection at 1 Hz and 1 kHz
+  ac dec 10 0.1 1meg
+  let rejection = -db(v(vref)/v(vdda))
+  let rejection_1 = 0
+  let rejection_1k = 0
+  meas ac rejection_1 find rejection at=1
+  meas ac rejection_1k find rejection at=1k
+
+  * The AC run solves its own operating point, so check that it is the same.
+  let branch_op = {$op_plot}.branch_op
+  let branch_ac = real(@n.xdut.xcore.xmp3.nsg13_hv_pmos[ids][0])
+  let inject_ac = real(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0])
+  if (abs(branch_ac/branch_op - 1) < 1m) & (abs(inject_ac) < 10n)
+    if (rejection_1 > 0) & (rejection_1k > 0)
+      echo "psrr_db = $&rejection_1"
+      echo "psrr_1k_db = $&rejection_1k"
+    else
+      echo "measure failed: rejection $&rejection_1 dB at 1 Hz, $&rejection_1k dB at 1 kHz"
+    end
+  else
+    echo "state check failed in the AC run: branch $&branch_ac A against $&branch_op A, injector $&inject_ac A"
+  end
+else
+  echo "state check failed: vref $&vref_op V, injector $&inject_op A"
+end
+.endc
+
+.end

@@ -1,0 +1,59 @@
+* dogleg_vref start-up settling and injector leakage
+
+.include spice/dogleg_vref.spice
+
+* timing from the ramp that signoff sets
+.csparam t_settle={ramp*2.5/vdd+100u}
+.csparam t_end={ramp+300u}
+.csparam step_max={min(ramp/100, 1u)}
+
+* supply ramp from zero
+vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+
+* trim code 16 through 1 kOhm, 1 ns edges
+vbit4 bit4 0 dc {dvdd} pwl(0 0 1n {dvdd})
+vbit3 bit3 0 dc 0
+vbit2 bit2 0 dc 0
+vbit1 bit1 0 dc 0
+vbit0 bit0 0 dc 0
+rbit4 bit4 trim4 1k
+rbit3 bit3 trim3 1k
+rbit2 bit2 trim2 1k
+rbit1 bit1 trim1 1k
+rbit0 bit0 trim0 1k
+
+xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 dogleg_vref
+
+* buffer gate and filter capacitor
+xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
+xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
+
+.control
+option reltol=1e-4 method=gear
+save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+tran $&step_max $&t_end uic
+
+* settling 100 us after vdda crosses 2.5 V
+meas tran t_cross when v(vdda)=2.5 rise=1
+meas tran vref_settle find v(vref) at=$&t_settle
+meas tran vref_final find v(vref) at=$&t_end
+meas tran inject_final find @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] at=$&t_end
+
+* print only from a settled, released circuit
+if (vref_final > 0.54) & (vref_final < 0.66) & (abs(inject_final) < 10n) & (t_cross < t_settle)
+  let settle_error_pct = abs(vref_settle/vref_final - 1)*100
+  let leak_na = abs(inject_final)*1e9
+  echo "settle_error_pct = $&settle_error_pct"
+  echo "leak_na = $&leak_na"
+else
+  echo "state check failed: final VREF $&vref_final V, injector $&inject_final A"
+end
+
+* operating point for the device-voltage check
+set filetype=ascii
+save all
+op
+write stress_op.raw
+.endc
+
+.end

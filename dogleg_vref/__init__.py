@@ -1,0 +1,1 @@
+"""dogleg-vref measurement and trim tools"""

@@ -1,0 +1,146 @@
+"""ngspice decks for the command benches"""
+
+import os
+import subprocess
+from pathlib import Path
+
+from dogleg_vref.measure import MeasureError, read_figures, read_operating_point
+from dogleg_vref.trim_map import bits
+
+# bench state window at code 16, and at a trimmed code
+WINDOW_CODE16 = (0.54, 0.66)
+WINDOW_TRIMMED = (0.588, 0.612)
+INJECTOR_LIMIT = 10e-9
+
+INJECTOR = "@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]"
+
+# supply ramp and time held at each trim code
+RAMP = 10e-6
+HOLD = 100e-6
+EDGE = 1e-9
+SETTLED = 5e-6
+
+SOLVER = "option reltol=1e-4 method=gear"
+
+
+class Corner:
+    """What signoff hands a command bench, from its environment"""
+
+    def __init__(self, environ=os.environ):
+        try:
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.dvdd = float(environ["SIGNOFF_DVDD"])
+        except KeyError as error:
+            raise MeasureError(f"not run by signoff: {error} is not set") from error
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        self.root = Path.cwd()
+
+
+def bit_source(bit, codes, dvdd):
+    """One trim bit through the sequence of codes, 1 ns edges"""
+    levels = [dvdd * bits(code)[4 - bit] for code in codes]
+    points = [(0.0, 0.0), (EDGE, levels[0])]
+    for index in range(1, len(levels)):
+        start = index * HOLD
+        points += [(start, levels[index - 1]), (start + EDGE, levels[index])]
+    wave = " ".join(f"{time:.9g} {level:.6g}" for time, level in points)
+    return f"vbit{bit} bit{bit} 0 dc {levels[-1]:.6g} pwl({wave})"
+
+
+def circuit(corner, codes):
+    """The bench around the top level: supply ramp, trim drive and loads"""
+    sources = "\n".join(bit_source(bit, codes, corner.dvdd) for bit in range(4, -1, -1))
+    return f"""
+.include {corner.header}
+.include {corner.netlist}
+.include {corner.root / "spice" / "dogleg_vref.spice"}
+
+vdda vdda 0 dc {corner.vdd} pwl(0 0 {RAMP} {corner.vdd})
+
+{sources}
+rbit4 bit4 trim4 1k
+rbit3 bit3 trim3 1k
+rbit2 bit2 trim2 1k
+rbit1 bit1 trim1 1k
+rbit0 bit0 trim0 1k
+
+xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 dogleg_vref
+
+xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
+xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
+"""
+
+
+def write_spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {kit / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(corner, name, codes, control, start=""):
+    """Run one deck in the corner's folder and return its figures"""
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(f"* dogleg_vref {name}\n{circuit(corner, codes)}\n{start}\n.control\n{SOLVER}\n{control}\n"
+                    ".endc\n.end\n")
+    write_spiceinit(corner.folder)
+
+    print(f"running {deck.name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
+    (corner.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode})")
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.lower().startswith("error") or "timestep too small" in line.lower():
+            raise MeasureError(f"{deck.name}: {line.strip()}")
+    return read_figures(result.stdout)
+
+
+def power_up(codes, keep_state=False):
+    """Control lines for a power-up through a sequence of trim codes, with state figures"""
+    stop = len(codes) * HOLD
+    lines = []
+    if keep_state:
+        # keep every node on the hold grid only, for the nodesets of a later deck
+        lines += ["option interp", f"save all {INJECTOR}", f"tran {HOLD / 2:.9g} {stop:.9g} uic"]
+    else:
+        lines += [f"save v(vref) v(xdut.va) v(xdut.vb) {INJECTOR}", f"tran 0.1u {stop:.9g} uic"]
+    for index, code in enumerate(codes):
+        at = (index + 1) * HOLD - SETTLED
+        tag = f"code{code}"
+        lines += [
+            f"meas tran vref_{tag} find v(vref) at={at:.9g}",
+            f"meas tran va_{tag} find v(xdut.va) at={at:.9g}",
+            f"meas tran vb_{tag} find v(xdut.vb) at={at:.9g}",
+            f"meas tran inject_{tag} find {INJECTOR} at={at:.9g}",
+        ]
+    if keep_state:
+        lines += ["set filetype=ascii", "write power_up.raw"]
+    return "\n".join(lines)
+
+
+def nodesets(raw, point=-1):
+    """Nodeset lines for every circuit node at one point of a rawfile"""
+    lines = []
+    for node, value in read_operating_point(raw, point).items():
+        # skip device-internal nodes and the driven sources
+        if "#" in node or node.startswith(("n.", "q.")) or node == "vdda" or node.startswith("bit"):
+            continue
+        lines.append(f".nodeset v({node})={value:.9g}")
+    return "\n".join(lines)
+
+
+def check_state(figures, tag, window):
+    """Refuse a dead, hung or still-injecting circuit"""
+    vref = figures.get(f"vref_{tag}")
+    inject = figures.get(f"inject_{tag}")
+    if vref is None or inject is None:
+        raise MeasureError(f"state of {tag} not printed")
+    if not window[0] < vref < window[1]:
+        raise MeasureError(f"VREF {vref:.4f} V at {tag} is outside {window[0]} to {window[1]} V")
+    if abs(inject) >= INJECTOR_LIMIT:
+        raise MeasureError(f"injector carries {inject:.3g} A at {tag}")
+    return vref

@@ -1,0 +1,42 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+
+B 4 -100 -20 100 200 {}
+T {@symname} -90 -40 0 0 0.3 0.3 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vdda dir=inout}
+L 4 -120 0 -100 0 {}
+T {vdda} -90 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vssa dir=inout}
+L 4 -120 20 -100 20 {}
+T {vssa} -90 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=gate dir=in}
+L 4 -120 40 -100 40 {}
+T {gate} -90 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=casc dir=in}
+L 4 -120 60 -100 60 {}
+T {casc} -90 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=va dir=out}
+L 4 -120 80 -100 80 {}
+T {va} -90 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vb dir=out}
+L 4 -120 100 -100 100 {}
+T {vb} -90 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=tail dir=in}
+L 4 -120 120 -100 120 {}
+T {tail} -90 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=d1 dir=out}
+L 4 -120 140 -100 140 {}
+T {d1} -90 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=d2 dir=out}
+L 4 -120 160 -100 160 {}
+T {d2} -90 154 0 0 0.15 0.15 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=iout dir=out}
+L 4 -120 180 -100 180 {}
+T {iout} -90 174 0 0 0.15 0.15 {}

@@ -1,0 +1,33 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+
+B 4 -100 -20 100 140 {}
+T {@symname} -90 -40 0 0 0.3 0.3 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=top dir=inout}
+L 4 -120 0 -100 0 {}
+T {top} -90 -6 0 0 0.15 0.15 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=vssa dir=inout}
+L 4 -120 20 -100 20 {}
+T {vssa} -90 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=trim[4] dir=in}
+L 4 -120 40 -100 40 {}
+T {trim[4]} -90 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=trim[3] dir=in}
+L 4 -120 60 -100 60 {}
+T {trim[3]} -90 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=trim[2] dir=in}
+L 4 -120 80 -100 80 {}
+T {trim[2]} -90 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=trim[1] dir=in}
+L 4 -120 100 -100 100 {}
+T {trim[1]} -90 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=trim[0] dir=in}
+L 4 -120 120 -100 120 {}
+T {trim[0]} -90 114 0 0 0.15 0.15 {}
