@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics main pytest signoff pending test clean
+.PHONY: all netlists schematics main vbe pytest signoff pending test clean
 
 all: main
 
@@ -32,6 +32,10 @@ build/xschem/%.spice: xschem/%.sch
 main: netlists
 	signoff sim signoff/dogleg_vref.toml power_up --corner tt
 	signoff sim signoff/dogleg_vref.toml trim --corner tt
+
+# VBE(T) block run that sets R1/R0, recorded in doc/runs/vbe_tt.txt
+vbe:
+	signoff sim signoff/dogleg_vref.toml vbe --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

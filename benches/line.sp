@@ -3,6 +3,7 @@
 .include spice/dogleg_vref.spice
 
 vdda vdda 0 dc {vdd}
+.csparam vdd_corner = {vdd}
 
 * trim code 16 through 1 kOhm
 vbit4 bit4 0 dc {dvdd}
@@ -26,25 +27,46 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 
-* check the operating point at the corner supply
-op
-let vref_op = v(vref)
-let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
-  echo "vref_op = $&vref_op"
+* failing values until a sweep sets them
+let vref_op = 0
+let inject_op = 1
+let vref_low = 10
+let vref_high = -10
+let inject_max = 0
 
-  * Sweep from a fresh start. A sweep that begins from another solution
-  * can solve its first point at an unstable second balance with VREF
-  * near 1.06 V (ss_cold, -40 C, 2.5 V).
+* Sweep outward from the corner supply, each sweep from a fresh start.
+* A sweep that begins where another ended can solve its first point at an
+* unstable second balance with VREF near 1.06 V (ss_cold, -40 C, 2.5 V).
+if vdd_corner < 3.6
+  dc vdda $&vdd_corner 3.6 0.02
+  let const.vref_op = v(vref)[0]
+  let const.inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0]
+  let const.vref_low = vecmin(v(vref))
+  let const.vref_high = vecmax(v(vref))
+  let const.inject_max = vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]))
+end
+
+if vdd_corner > 2.5
   reset
   option reltol=1e-4 method=gear
   save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-  dc vdda 2.5 3.6 0.01
+  dc vdda $&vdd_corner 2.5 -0.02
+  let const.vref_op = v(vref)[0]
+  let const.inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0]
+  if vecmin(v(vref)) < vref_low
+    let const.vref_low = vecmin(v(vref))
+  end
+  if vecmax(v(vref)) > vref_high
+    let const.vref_high = vecmax(v(vref))
+  end
+  if vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids])) > inject_max
+    let const.inject_max = vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]))
+  end
+end
 
-  * check every point of the sweep
-  let vref_low = vecmin(v(vref))
-  let vref_high = vecmax(v(vref))
-  let inject_max = vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]))
+* check the state at the corner supply and over the sweep
+if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
+  echo "vref_op = $&vref_op"
   if (vref_low > 0.54) & (vref_high < 0.66) & (inject_max < 10n)
     let dvref_mv = 1000*(vref_high - vref_low)
     echo "dvref_mv = $&dvref_mv"
@@ -52,7 +74,7 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
     echo "state check failed in the sweep: vref $&vref_low to $&vref_high V, injector up to $&inject_max A"
   end
 else
-  echo "state check failed: vref $&vref_op V, injector $&inject_op A"
+  echo "state check failed at the corner supply: vref $&vref_op V, injector $&inject_op A"
 end
 .endc
 

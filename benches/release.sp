@@ -2,9 +2,9 @@
 
 .include spice/dogleg_vref.spice
 
-* The deck holds two circuits, chosen by closed_loop and swapped by alterparam and reset.
-* The closed loop finds no DC operating point without ngspice's transient fallback, and
-* kept in the same matrix it spoils every point of the open-loop sweep.
+* Keep the two circuits apart, chosen by closed_loop and swapped with alterparam and reset.
+* The closed loop reaches a DC operating point only by ngspice's transient fallback, and in
+* one matrix with the open loop it spoils points of the sweep.
 .param closed_loop=1
 .csparam gate_top={vdd}
 
@@ -95,7 +95,8 @@ if (vref_end > 0.54) & (vref_end < 0.66) & (abs(inject_end) < 10n) & (gate_end >
   save @n.xcore.xmp1.nsg13_hv_pmos[ids] @n.xstart.xmsd.nsg13_hv_pmos[ids] @n.xstart.xmsk1.nsg13_hv_nmos[ids]
   dc vgate $&gate_top $sweep_stop -1m
 
-  * sense is the mirror diode MSD; MSM sits in series with the sink and always carries its current
+  * Take the sense current from the mirror diode MSD. MSM sits in series with the sink and
+  * carries the sink's current at every point.
   let sense = abs(@n.xstart.xmsd.nsg13_hv_pmos[ids])
   let sink = abs(@n.xstart.xmsk1.nsg13_hv_nmos[ids])
   let margin = sense - sink

@@ -49,11 +49,6 @@ else
   echo "state check failed: final VREF $&vref_final V, injector $&inject_final A"
 end
 
-* operating point for the device-voltage check
-set filetype=ascii
-save all
-op
-write stress_op.raw
 .endc
 
 .end

@@ -19,6 +19,7 @@ RAMP = 10e-6
 HOLD = 100e-6
 EDGE = 1e-9
 SETTLED = 5e-6
+TRIM_TEMP = 27
 
 SOLVER = "option reltol=1e-4 method=gear"
 
@@ -83,9 +84,14 @@ def write_spiceinit(folder):
 
 def run(corner, name, codes, control, start=""):
     """Run one deck in the corner's folder and return its figures"""
+    return run_text(corner, name, f"* dogleg_vref {name}\n{circuit(corner, codes)}\n{start}\n.control\n{SOLVER}\n"
+                                  f"{control}\n.endc\n.end\n")
+
+
+def run_text(corner, name, text):
+    """Run a whole deck in the corner's folder and return its figures"""
     deck = corner.folder / f"{name}.sp"
-    deck.write_text(f"* dogleg_vref {name}\n{circuit(corner, codes)}\n{start}\n.control\n{SOLVER}\n{control}\n"
-                    ".endc\n.end\n")
+    deck.write_text(text)
     write_spiceinit(corner.folder)
 
     print(f"running {deck.name}", flush=True)
@@ -99,10 +105,10 @@ def run(corner, name, codes, control, start=""):
     return read_figures(result.stdout)
 
 
-def power_up(codes, keep_state=False):
+def power_up(codes, keep_state=False, temp=TRIM_TEMP):
     """Control lines for a power-up through a sequence of trim codes, with state figures"""
     stop = len(codes) * HOLD
-    lines = []
+    lines = [f"option temp={temp}"] if temp is not None else []
     if keep_state:
         # keep every node on the hold grid only, for the nodesets of a later deck
         lines += ["option interp", f"save all {INJECTOR}", f"tran {HOLD / 2:.9g} {stop:.9g} uic"]

@@ -5,8 +5,8 @@ import sys
 import numpy as np
 
 from dogleg_vref import trim_map
-from dogleg_vref.deck import (INJECTOR, INJECTOR_LIMIT, WINDOW_CODE16, WINDOW_TRIMMED, Corner, check_state, nodesets,
-                              power_up, run)
+from dogleg_vref.deck import (INJECTOR, INJECTOR_LIMIT, TRIM_TEMP, WINDOW_CODE16, WINDOW_TRIMMED, Corner,
+                              check_state, nodesets, power_up, run)
 from dogleg_vref.measure import MeasureError, box_tc_ppm, figure, read_table
 
 TARGET = 0.600
@@ -17,8 +17,8 @@ CENTER = trim_map.CENTER_CODE
 # and walks out to each end (a first point at -40 C stalls in the npn model). Its first point
 # is solved afresh, and source stepping can land in a false state of the npn model, so the
 # sweep deck starts from nodesets of the last power-up.
-SWEEP_COLD = "dc temp 27 -40 -6.7"
-SWEEP_HOT = "dc temp 27 125 7"
+SWEEP_COLD = f"dc temp {TRIM_TEMP} -40 -6.7"
+SWEEP_HOT = f"dc temp {TRIM_TEMP} 125 7"
 SWEEP_MATCH = 1e-4
 
 
@@ -52,6 +52,7 @@ def choose_code(corner, v_center, step):
 def temperature_sweep(corner, code, v_trimmed):
     """VREF from -40 to 125 C at the chosen code"""
     control = "\n".join([
+        f"option temp={TRIM_TEMP}",
         "op",
         "let vref_trimmed = v(vref)",
         f"let inject_trimmed = {INJECTOR}",

@@ -1,0 +1,38 @@
+* dogleg_vref settled device voltages
+
+.include spice/dogleg_vref.spice
+
+* supply ramp, 10 us
+vdda vdda 0 dc {vdd} pwl(0 0 10u {vdd})
+
+* trim code 16 through 1 kOhm, 1 ns edges
+vbit4 bit4 0 dc {dvdd} pwl(0 0 1n {dvdd})
+vbit3 bit3 0 dc 0
+vbit2 bit2 0 dc 0
+vbit1 bit1 0 dc 0
+vbit0 bit0 0 dc 0
+rbit4 bit4 trim4 1k
+rbit3 bit3 trim3 1k
+rbit2 bit2 trim2 1k
+rbit1 bit1 trim1 1k
+rbit0 bit0 trim0 1k
+
+xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 dogleg_vref
+
+* buffer gate and filter capacitor
+xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
+xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
+
+.control
+option reltol=1e-4 method=gear
+
+* Keep every node, on a 50 us grid only, and take the settled state from the last point. A
+* fresh operating point can run for many minutes at ff_hot.
+option interp
+save all @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+tran 50u 200u 0 0.2u uic
+set filetype=ascii
+write stress_op.raw
+.endc
+
+.end

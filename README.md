@@ -29,7 +29,26 @@ A PTAT current, ΔVBE/R0, and a CTAT current, VBE/R1, from a 1:8 npn13G2 pair ar
 
 Every figure below is from the schematic view (xschem netlists of the four leaf cells under the hand-written top level, with estimated wire loads), simulated by `signoff run signoff/dogleg_vref.toml`. No layout has been drawn yet, so nothing here comes from an extracted layout, and the model is not built yet. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
 
-RESULTS_TABLE
+| Figure | Limit | Worst over tt, ss_cold, ff_hot | Where |
+|---|---|---|---|
+| VREF after power-up, code 16 | 0.582 to 0.618 V (tt) | 0.604 V | tt |
+| Box TC, -40 to 125 °C, trimmed code | 60 ppm/°C or less | 24.0 ppm/°C | ss_cold |
+| VREF at 27 °C after trim, 20 mismatch samples | within ±1 % | +0.33 % | tt, sample 4 |
+| Line sensitivity, 2.5 to 3.6 V | 3 mV or less | 0.38 mV | ff_hot, 125 °C |
+| DC PSRR | 50 dB or more | 67.9 dB | ff_hot |
+| Loop phase margin, 0.5 pF + 2 pF | 50° or more | 73.2° (DC loop gain 50.5 to 55.6 dB, crossover 420 to 465 kHz) | tt |
+| Start-up error 100 µs after 2.5 V, 10 µs and 10 ms ramps | 1 % or less | 0.042 % | ff_hot, 10 ms |
+| Injector leakage, 125 °C | under 10 nA | 0.008 nA | ff_hot |
+| Supply current, 3.3 V | 40 µA or less | 34.0 µA | tt |
+| TC after trim under mismatch (stretch) | 100 ppm/°C or less | 88.6 ppm/°C | ss_cold, sample 14 |
+| Output noise at 1 kHz (stretch) | 1 µV/√Hz or less | 0.90 µV/√Hz | ff_hot |
+| Amplifier offset before trim, 3 sigma | quoted | 3.1 to 3.5 mV | all three |
+| VREF before trim, 3 sigma | quoted | 3.4 to 4.2 % | all three |
+| Trim step, all 32 codes | 0.62 to 0.66 % | 0.639 to 0.657 % | ss_cold |
+| Largest hv device voltage, settled | 3.0 V or less | 2.90 V | ff_hot |
+| Model against transistors | 1 mV or less | not built yet | |
+
+The whole run took 14 min 17 s of wall time and 74 min 45 s of CPU on 8 cores (`time signoff run signoff/dogleg_vref.toml`). CPU_TABLE
 
 ## Using the project
 
@@ -45,6 +64,7 @@ mkdir -p ~/.xschem
 Then:
 
 - `make` netlists the leaf cells and runs the power-up and trim benches at the typical corner, which print VREF, the trim code and the box TC.
+- `make vbe` repeats the VBE(T) block run that sets R1/R0.
 - `make test` runs the pytest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. This is the command that CI runs.
 
 The leaf schematics in `xschem/` are generated. Each `xschem/CELL.py` writes `CELL.sch` and `CELL.sym` through `xschem/schgen.py`, and the sizes and their reasons live in the generator. Edit the generator, not the schematic. The top level `spice/dogleg_vref.spice` is hand-written.
