@@ -76,6 +76,13 @@ class Schematic:
         if note:
             self.lines.append(f"T {{{note}}} {x + 40} {y + 40} 0 0 0.12 0.12 {{}}")
 
+    def string(self, prefix, top, bottom, count, note):
+        """Units U in series, one instance each"""
+        nodes = [top] + [f"{prefix.lower()}_{index}" for index in range(1, count)] + [bottom]
+        for index in range(count):
+            self.device("rppd", f"{prefix}_{index + 1}", {"P": nodes[index], "M": nodes[index + 1], "body": "vssa"},
+                        note if index == 0 else "", **UNIT)
+
     def write(self, folder):
         folder = Path(folder)
         (folder / f"{self.name}.sch").write_text(HEADER + "\n".join(self.lines) + "\n")

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
-from schgen import UNIT, Schematic  # noqa: E402
+from schgen import Schematic  # noqa: E402
 
 RS_UNITS = 78
 RC_UNITS = 156
@@ -19,15 +19,8 @@ TRICKLE = {"w": "0.3u", "l": "10u", "ng": 1, "m": 1}
 MILLER = {"w": "26u", "l": "26u", "m": 1}
 
 
-def resistor_string(sheet, prefix, top, bottom, count, note):
-    nodes = [top] + [f"{prefix.lower()}_{index}" for index in range(1, count)] + [bottom]
-    for index in range(count):
-        sheet.device("rppd", f"{prefix}_{index + 1}", {"P": nodes[index], "M": nodes[index + 1], "body": "vssa"},
-                     note if index == 0 else "", **UNIT)
-
-
 def mirror_branch(sheet, name, gate, drain, note):
-    resistor_string(sheet, f"RS{name}", "vdda", f"s{name.lower()}", RS_UNITS, "same degeneration as the core")
+    sheet.string(f"RS{name}", "vdda", f"s{name.lower()}", RS_UNITS, "same degeneration as the core")
     sheet.device("sg13_hv_pmos", f"MP{name}", {"D": drain, "G": gate, "S": f"s{name.lower()}", "B": "vdda"},
                  note, **MIRROR)
 
@@ -56,7 +49,7 @@ def main():
     sheet.device("sg13_hv_nmos", "MN3", {"D": "gate", "G": "d2", "S": "vssa", "B": "vssa"},
                  "twice MN1 at twice its current, no systematic offset", **SECOND)
     mirror_branch(sheet, "L", "pbias", "gate", "load from the pbias line, never from gate")
-    resistor_string(sheet, "RZ", "d2", "zero", RZ_UNITS, "nulling resistor near 1/gm of MN3")
+    sheet.string("RZ", "d2", "zero", RZ_UNITS, "nulling resistor near 1/gm of MN3")
     sheet.device("cap_cmim", "CC", {"c0": "gate", "c1": "zero"}, "1 pF Miller capacitor", **MILLER)
 
     # bias lines
@@ -71,7 +64,7 @@ def main():
     # cascode bias
     sheet.device("sg13_hv_nmos", "MNC", {"D": "casc", "G": "nbias", "S": "vssa", "B": "vssa"},
                  "copy of nbias into the cascode bias", **LOAD)
-    resistor_string(sheet, "RC", "vdda", "sc", RC_UNITS, "twice Rs, so the mirror keeps 0.4 V across it")
+    sheet.string("RC", "vdda", "sc", RC_UNITS, "twice Rs, so the mirror keeps 0.4 V across it")
     sheet.device("sg13_hv_pmos", "MCD", {"D": "casc", "G": "casc", "S": "sc", "B": "vdda"},
                  "cascode bias diode", **MIRROR)
 

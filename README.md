@@ -48,7 +48,26 @@ Every figure below is from the schematic view (xschem netlists of the four leaf 
 | Largest hv device voltage, settled | 3.0 V or less | 2.90 V | ff_hot |
 | Model against transistors | 1 mV or less | not built yet | |
 
-The whole run took 14 min 17 s of wall time and 74 min 45 s of CPU on 8 cores (`time signoff run signoff/dogleg_vref.toml`). CPU_TABLE
+The whole run took 14 min 17 s of wall time and 74 min 45 s of CPU on 8 cores (`time signoff run signoff/dogleg_vref.toml`, with other simulations sharing the machine).
+
+The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/`, and the review of the plan in `doc/design_review.rst`.
+
+The CPU time of each bench at the typical corner, from `/usr/bin/time signoff sim signoff/dogleg_vref.toml BENCH --corner tt` (trim includes its 20 mismatch samples, line its two temperatures, startup its three runs), is:
+
+| Bench | CPU (s) | Wall (s) |
+|---|---|---|
+| power_up | 13 | 12 |
+| trim | 764 | 111 |
+| line | 129 | 104 |
+| psrr | 12 | 11 |
+| loop | 21 | 21 |
+| startup | 66 | 36 |
+| stress | 5 | 5 |
+| supply | 7 | 7 |
+| noise | 11 | 10 |
+| codes | 143 | 142 |
+| trim_ratio | 4 | 4 |
+| vbe | 1 | 1 |
 
 ## Using the project
 
