@@ -2,7 +2,7 @@
 
 ## Symptom
 
-Plain operating points of the whole reference did not converge in reasonable time at several corners. At tt and 125 C the first Newton iteration returned NaN, and gmin stepping, source stepping and ngspice's transient operating point then ran for minutes and ended without a solution or at an unpowered one. Skipping the first iteration (`option noopiter`) solved that case in 2.6 s, but at ff_hot the same operating point still ran for over 20 minutes. Under mismatch (tt, seed 20) one operating point ran for over 15 minutes.
+All runs here are scratch and signoff runs of the schematic view. Plain operating points of the whole reference did not converge in reasonable time at several corners. At tt and 125 C the first Newton iteration returned NaN, and gmin stepping, source stepping and ngspice's transient operating point then ran for minutes and ended without a solution or at an unpowered one. Skipping the first iteration (`option noopiter`) solved that case in 2.6 s, but at ff_hot the same operating point still ran for over 20 minutes. Under mismatch (tt, seed 20) one operating point ran for over 15 minutes.
 
 ## Cause
 

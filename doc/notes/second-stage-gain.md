@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The loop bench gives a DC loop gain of 53.6 dB at tt (50.5 dB at ff_hot), below the 70 dB of amplifier gain that the budgets of line sensitivity and PSRR assumed. Breaking the bench's internal paths one at a time at tt gave a core gain from the gate node to VB - VA of 0.185, a second-stage gain of 4.9 (61.7 dB with MPB's gate held), and 75.7 dB at the probe with casc held on the core side.
+The loop bench (schematic view, signoff run signoff/dogleg_vref.toml) gives a DC loop gain of 53.6 dB at tt (50.5 dB at ff_hot), below the 70 dB of amplifier gain that the budgets of line sensitivity and PSRR assumed. Breaking the bench's internal paths one at a time at tt gave a core gain from the gate node to VB - VA of 0.185, a second-stage gain of 4.9 (61.7 dB with MPB's gate held), and 75.7 dB at the probe with casc held on the core side.
 
 ## Cause
 

@@ -2,6 +2,8 @@
 
 ## Symptoms
 
+All runs here are trim-bench runs of the schematic view.
+
 1. `dc temp -40 125 5` from the 27 C operating point stops at its first point with "timestep too small" in the npn13G2 of Q1.
 2. Under mismatch (tt, seed 7), the first point of `dc temp 27 -40 -6.7` came out at 0.839 V while the operating point just before it at the same temperature was 0.599 V, and the rest of the sweep followed a false state near 0.567 V. The box TC of that sample read 2839 ppm/C. In the false state Q2 conducts through its base and substrate with almost no collector current.
 3. Under mismatch (tt, seed 20), the plain operating point at code 16 ran for over 15 minutes of CPU in gmin and source stepping without an answer.
