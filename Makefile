@@ -7,23 +7,16 @@ CELLS := vref_core vref_amp vref_startup vref_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-SCHEMATICS := $(CELLS:%=xschem/%.sch)
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists schematics main vbe pytest signoff pending test clean
+.PHONY: all netlists main vbe pytest signoff pending test clean
 
 all: main
-
-# schematics from their generators
-schematics: $(SCHEMATICS)
-
-xschem/%.sch: xschem/%.py xschem/schgen.py
-	$(PYTHON) $<
 
 # netlists from the schematics
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }

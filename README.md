@@ -86,13 +86,13 @@ Then:
 - `make vbe` repeats the VBE(T) block run that sets R1/R0.
 - `make test` runs the pytest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. This is the command that CI runs.
 
-The leaf schematics in `xschem/` are generated. Each `xschem/CELL.py` writes `CELL.sch` and `CELL.sym` through `xschem/schgen.py`, and the sizes and their reasons live in the generator. Edit the generator, not the schematic. The top level `spice/dogleg_vref.spice` is hand-written.
+The leaf schematics in `xschem/` are drawn xschem schematics, and they are the source of the four leaf cells. You edit them in xschem with the kit's settings (`xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/vref_core.sch`), and `make netlists` writes `build/xschem/CELL.spice` from each. Every unit string and device array is one vector instance, so `R1A[1:268]` netlists as 268 units in series and `Q2[1:64]` as 64 devices in parallel, each with its own mismatch draw. The reason for each size is written beside its device. The top level `spice/dogleg_vref.spice` is hand-written and connects the cells by position, so the pin order of each `CELL.sym` must not change.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | generators and generated schematics of vref_core, vref_amp, vref_startup and vref_trim |
+| xschem/ | schematics and symbols of vref_core, vref_amp, vref_startup and vref_trim |
 | spice/ | dogleg_vref.spice, the top level |
 | benches/ | ngspice decks of the benches |
 | dogleg_vref/ | Python: measurement, the trim search, the device-voltage check |

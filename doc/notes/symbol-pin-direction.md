@@ -10,4 +10,4 @@ The symbol writer gave every symbol pin `dir=inout`, while the schematics use ip
 
 ## Fix
 
-`Schematic.port` keeps each port's direction and the symbol pin carries it.
+`Schematic.port` kept each port's direction and the symbol pin carried it. The schematics are drawn now, and the committed `.sym` files keep those directions.
