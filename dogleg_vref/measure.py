@@ -122,49 +122,103 @@ def worst(values, kind):
     return index, float(values[index])
 
 
-def read_operating_point(path, point=-1):
-    """Node voltages at one point of an ASCII rawfile"""
+RAW_HEADER = ("title", "date", "command", "plotname", "flags", "no. variables", "no. points")
+
+
+def read_rawfile(path):
+    """Every point of an ASCII rawfile, as (names, kinds, rows)"""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        data = path.read_bytes()
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-
-    # find the sections and the point count
+    where = str(path)
+    if re.search(rb"(?m)^Binary:", data):
+        raise MeasureError(f"{where} is binary; the deck must set filetype=ascii before write")
     try:
-        start = lines.index("Variables:")
-        values_at = next(index for index, line in enumerate(lines) if line.startswith("Values:"))
-        count = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-    except (ValueError, StopIteration) as error:
-        raise MeasureError(f"{path} is no ASCII rawfile") from error
-    if values_at <= start or count < 1:
-        raise MeasureError(f"{path}: no values")
+        lines = data.decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise MeasureError(f"{where} is not ASCII text: {error}") from error
 
-    names = []
-    for line in lines[start + 1:values_at]:
-        fields = line.split()
-        if len(fields) < 2:
-            raise MeasureError(f"{path}: unparsed variable line {line!r}")
-        names.append(fields[1])
-
-    # each point starts with its index
-    tokens = " ".join(lines[values_at + 1:]).split()
-    width = len(names) + 1
-    if len(tokens) != count * width:
-        raise MeasureError(f"{path}: {len(tokens)} tokens for {count} points of {len(names)} variables")
+    # header
+    header, number = {}, 0
+    while number < len(lines) and lines[number].strip() != "Variables:":
+        line = lines[number]
+        number += 1
+        if not line.strip():
+            continue
+        key, colon, value = line.partition(":")
+        key = key.strip().lower()
+        if not colon or key not in RAW_HEADER:
+            raise MeasureError(f"{where}:{number}: unknown header line {line.strip()!r}")
+        header[key] = value.strip()
+    if number == len(lines):
+        raise MeasureError(f"{where}: no Variables section")
+    for key in ("flags", "no. variables", "no. points"):
+        if key not in header:
+            raise MeasureError(f"{where}: header has no {key!r} line")
+    if "real" not in header["flags"].split():
+        raise MeasureError(f"{where}: flags {header['flags']!r}, expected real")
     try:
-        row = tokens[width * (point % count):][:width]
-        values = [float(token) for token in row[1:]]
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
     except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
+        raise MeasureError(f"{where}: {error}") from error
+    if points < 1:
+        raise MeasureError(f"{where}: {points} points")
+    if count < 1:
+        raise MeasureError(f"{where}: {count} variables")
 
+    # variables
+    names = []
+    kinds = []
+    number += 1
+    for index in range(count):
+        if number >= len(lines):
+            raise MeasureError(f"{where}: {index} of {count} variables listed")
+        words = lines[number].split()
+        number += 1
+        if len(words) < 3 or words[0] != str(index):
+            raise MeasureError(f"{where}:{number}: variable {index} expected, got {lines[number - 1].strip()!r}")
+        name = words[1].lower()
+        if name in names:
+            raise MeasureError(f"{where}:{number}: variable {name} listed twice")
+        names.append(name)
+        kinds.append(words[2].lower())
+    if number >= len(lines) or lines[number].strip() != "Values:":
+        raise MeasureError(f"{where}:{number + 1}: Values section expected after {count} variables")
+
+    # values, each point led by its index
+    tokens = " ".join(lines[number + 1:]).split()
+    width = count + 1
+    if len(tokens) != points * width:
+        raise MeasureError(f"{where}: {len(tokens)} tokens in Values, expected {points * width}")
+    rows = []
+    for point in range(points):
+        row = tokens[point * width:(point + 1) * width]
+        if row[0] != str(point):
+            raise MeasureError(f"{where}: point index {row[0]!r}, expected {point}")
+        values = []
+        for name, token in zip(names, row[1:]):
+            try:
+                value = float(token)
+            except ValueError as error:
+                raise MeasureError(f"{where}: value of {name} at point {point} is {token!r}") from error
+            if not math.isfinite(value):
+                raise MeasureError(f"{where}: value of {name} at point {point} is {value}")
+            values.append(value)
+        rows.append(values)
+    return names, kinds, rows
+
+
+def read_operating_point(path, point=-1):
+    """Node voltages at one point of an ASCII rawfile"""
+    names, _, rows = read_rawfile(path)
     voltages = {}
-    for name, value in zip(names, values):
+    for name, value in zip(names, rows[point % len(rows)]):
         match = re.fullmatch(r"v\((.+)\)", name)
         if match:
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}: {name} is {value}")
-            voltages[match.group(1).lower()] = value
+            voltages[match.group(1)] = value
     if not voltages:
         raise MeasureError(f"{path} holds no node voltage")
     return voltages

@@ -1,7 +1,6 @@
 """hv device voltages at the operating point"""
 
 import argparse
-import math
 import os
 import re
 import sys
@@ -9,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from dogleg_vref.deck import INJECTOR, INJECTOR_LIMIT, WINDOW_CODE16
-from dogleg_vref.measure import MeasureError
+from dogleg_vref.measure import MeasureError, read_rawfile
 
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
 GROUND = ("0", "gnd")
@@ -23,7 +22,6 @@ CELLS_FILE = "cells.spice"
 DECK_FILE = "run.sp"
 RAW_FILE = "stress_op.raw"
 
-RAW_HEADER = ("title", "date", "command", "plotname", "flags", "no. variables", "no. points")
 PAIRS = ("vgs", "vgd", "vds")
 
 
@@ -184,86 +182,8 @@ def flatten(definitions, instance):
 
 def read_raw(path):
     """Vectors at the last point of an ASCII rawfile, as {name: (type, value)}"""
-    path = Path(path)
-    try:
-        data = path.read_bytes()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    where = str(path)
-    if re.search(rb"(?m)^Binary:", data):
-        raise MeasureError(f"{where} is binary; the deck must set filetype=ascii before write")
-    try:
-        lines = data.decode("ascii").splitlines()
-    except UnicodeDecodeError as error:
-        raise MeasureError(f"{where} is not ASCII text: {error}") from error
-
-    # header
-    header, number = {}, 0
-    while number < len(lines) and lines[number].strip() != "Variables:":
-        line = lines[number]
-        number += 1
-        if not line.strip():
-            continue
-        key, colon, value = line.partition(":")
-        key = key.strip().lower()
-        if not colon or key not in RAW_HEADER:
-            raise MeasureError(f"{where}:{number}: unknown header line {line.strip()!r}")
-        header[key] = value.strip()
-    if number == len(lines):
-        raise MeasureError(f"{where}: no Variables section")
-    for key in ("flags", "no. variables", "no. points"):
-        if key not in header:
-            raise MeasureError(f"{where}: header has no {key!r} line")
-    if "real" not in header["flags"].split():
-        raise MeasureError(f"{where}: flags {header['flags']!r}, expected real")
-    try:
-        count = int(header["no. variables"])
-        points = int(header["no. points"])
-    except ValueError as error:
-        raise MeasureError(f"{where}: {error}") from error
-    if points < 1:
-        raise MeasureError(f"{where}: {points} points")
-    if count < 1:
-        raise MeasureError(f"{where}: {count} variables")
-
-    # variables
-    names = []
-    types = []
-    number += 1
-    for index in range(count):
-        if number >= len(lines):
-            raise MeasureError(f"{where}: {index} of {count} variables listed")
-        words = lines[number].split()
-        number += 1
-        if len(words) < 3 or words[0] != str(index):
-            raise MeasureError(f"{where}:{number}: variable {index} expected, got {lines[number - 1].strip()!r}")
-        name = words[1].lower()
-        if name in names:
-            raise MeasureError(f"{where}:{number}: variable {name} listed twice")
-        names.append(name)
-        types.append(words[2].lower())
-    if number >= len(lines) or lines[number].strip() != "Values:":
-        raise MeasureError(f"{where}:{number + 1}: Values section expected after {count} variables")
-
-    # values, each point led by its index
-    tokens = " ".join(lines[number + 1:]).split()
-    width = count + 1
-    if len(tokens) != points * width:
-        raise MeasureError(f"{where}: {len(tokens)} tokens in Values, expected {points * width}")
-    vectors = {}
-    for point in range(points):
-        row = tokens[point * width:(point + 1) * width]
-        if row[0] != str(point):
-            raise MeasureError(f"{where}: point index {row[0]!r}, expected {point}")
-        for name, kind, token in zip(names, types, row[1:]):
-            try:
-                value = float(token)
-            except ValueError as error:
-                raise MeasureError(f"{where}: value of {name} at point {point} is {token!r}") from error
-            if not math.isfinite(value):
-                raise MeasureError(f"{where}: value of {name} at point {point} is {value}")
-            vectors[name] = (kind, value)
-    return vectors
+    names, kinds, rows = read_rawfile(path)
+    return {name: (kind, value) for name, kind, value in zip(names, kinds, rows[-1])}
 
 
 def node_voltages(vectors):
