@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from dogleg_vref.measure import MeasureError, read_figures, read_operating_point
@@ -38,6 +39,15 @@ class Corner:
             raise MeasureError(f"not run by signoff: {error} is not set") from error
         self.name = environ.get("SIGNOFF_CORNER", "")
         self.root = Path.cwd()
+
+
+def command(main, label, *args):
+    """Run a command's main, and turn a MeasureError into exit status 1"""
+    try:
+        return main(*args) or 0
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
 
 
 def bit_source(bit, codes, dvdd):

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from dogleg_vref.deck import WINDOW_CODE16, Corner, check_state, nodesets, power_up, run, run_text
+from dogleg_vref.deck import WINDOW_CODE16, Corner, check_state, command, nodesets, power_up, run, run_text
 from dogleg_vref.measure import MeasureError
 
 TOP_INCLUDE = ".include spice/dogleg_vref.spice"
@@ -52,8 +52,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"settled: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "settled"))

@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from dogleg_vref.deck import INJECTOR, INJECTOR_LIMIT, WINDOW_CODE16
+from dogleg_vref.deck import INJECTOR, INJECTOR_LIMIT, WINDOW_CODE16, command
 from dogleg_vref.measure import MeasureError, read_rawfile
 
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -258,30 +258,29 @@ def check(folder, top=TOP):
     return device_stress(devices, node_voltages(vectors))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m dogleg_vref.stress")
-    parser.add_argument("--all", action="store_true", help="list every hv device, not only the worst five")
-    parser.add_argument("--top", type=Path, default=TOP, help="hand-written top level")
-    args = parser.parse_args(argv)
-
+def report(args):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
         rows = check(folder, args.top)
     except StateError as error:
         # Print no figure, as the benches do, so that the other rows of the deck keep their values.
         print(f"state check failed: {error}")
         return 0
-    except MeasureError as error:
-        print(f"stress check failed: {error}", file=sys.stderr)
-        return 1
 
     over = [row for row in rows if row[0] > LIMIT_V]
     print(f"{len(over)} of {len(rows)} hv devices above {LIMIT_V} V")
     print(table(rows if args.all else rows[:SHOWN]))
     print(f"stress_v = {rows[0][0]:.6g}")
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dogleg_vref.stress")
+    parser.add_argument("--all", action="store_true", help="list every hv device, not only the worst five")
+    parser.add_argument("--top", type=Path, default=TOP, help="hand-written top level")
+    return command(report, "stress check failed", parser.parse_args(argv))
 
 
 if __name__ == "__main__":

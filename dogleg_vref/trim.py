@@ -6,7 +6,7 @@ import numpy as np
 
 from dogleg_vref import trim_map
 from dogleg_vref.deck import (INJECTOR, INJECTOR_LIMIT, TRIM_TEMP, WINDOW_CODE16, WINDOW_TRIMMED, Corner,
-                              check_state, nodesets, power_up, run)
+                              check_state, command, nodesets, power_up, run)
 from dogleg_vref.measure import MeasureError, box_tc_ppm, figure, read_table
 
 TARGET = 0.600
@@ -104,8 +104,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"trim: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(command(main, "trim"))
