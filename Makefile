@@ -1,28 +1,54 @@
 # dogleg_vref build and sign-off
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PACKAGES := numpy scipy pytest matplotlib klayout
 CELLS := vref_core vref_amp vref_startup vref_trim
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists main vbe pytest signoff pending test clean
+.PHONY: all setup netlists layout extracted main vbe pytest signoff pending test clean
 
 all: main
+
+# Python packages that the project imports, and the folder xschem wants in HOME
+setup:
+	@$(PYTHON) -c "import numpy, scipy, pytest, matplotlib, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	@mkdir -p $(HOME)/.xschem
 
 # netlists from the schematics
 netlists: $(NETLISTS)
 
-build/xschem/%.spice: xschem/%.sch xschem/%.sym
-	@mkdir -p build/xschem $(HOME)/.xschem
+build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup
+	@mkdir -p build/xschem
 	xschem --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# drawn core: Magic writes the GDS, then the rppd arrays get their EXTBlock
+layout: build/layout/vref_core.gds
+
+build/layout/vref_core.gds: layout/vref_core.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl > build/layout/magic.log 2>&1 || \
+	  { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no GDS"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/extblock.py $@ vref_core
+
+# drawn core extracted by signoff, with the schematic's npn settings put back
+extracted: build/extracted/vref_core_sim.spice
+
+build/extracted/vref_core_sim.spice: build/layout/vref_core.gds build/xschem/vref_core.spice layout/extracted.py
+	signoff extract -D simulated= signoff/vref_core.toml vref_core
+	$(PYTHON) layout/extracted.py build/extracted/vref_core.spice $@
+
 # power-up and trim at the typical corner
-main: netlists
+main: netlists extracted
 	signoff sim signoff/dogleg_vref.toml power_up --corner tt
 	signoff sim signoff/dogleg_vref.toml trim --corner tt
 
@@ -30,11 +56,11 @@ main: netlists
 vbe:
 	signoff sim signoff/dogleg_vref.toml vbe --corner tt
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole
-signoff: netlists
+signoff: netlists extracted
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
