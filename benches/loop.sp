@@ -41,14 +41,14 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 option reltol=1e-4 method=gear
-save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xstart.xmins.nsg13_hv_pmos[ids] @n.xcore.xmp3.nsg13_hv_pmos[ids]
+save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xstart.xmins.nsg13_hv_pmos[ids] @n.xamp.xmpt.nsg13_hv_pmos[ids]
 
 * check the operating point
 op
 set op_plot = $curplot
 let vref_op = v(vref)
 let inject_op = @n.xstart.xmins.nsg13_hv_pmos[ids]
-let branch_op = @n.xcore.xmp3.nsg13_hv_pmos[ids]
+let branch_op = @n.xamp.xmpt.nsg13_hv_pmos[ids]
 if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
@@ -77,8 +77,8 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
 
   * Each AC run solves its own operating point, so check that both are the same.
   let branch_op = {$op_plot}.branch_op
-  let branch_voltage = real({$voltage_plot}.@n.xcore.xmp3.nsg13_hv_pmos[ids][0])
-  let branch_current = real(@n.xcore.xmp3.nsg13_hv_pmos[ids][0])
+  let branch_voltage = real({$voltage_plot}.@n.xamp.xmpt.nsg13_hv_pmos[ids][0])
+  let branch_current = real(@n.xamp.xmpt.nsg13_hv_pmos[ids][0])
   let inject_voltage = real({$voltage_plot}.@n.xstart.xmins.nsg13_hv_pmos[ids][0])
   let inject_current = real(@n.xstart.xmins.nsg13_hv_pmos[ids][0])
   let branch_error = abs(branch_voltage/branch_op - 1) + abs(branch_current/branch_op - 1)

@@ -28,14 +28,14 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 option reltol=1e-4 method=gear
-save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids] onoise_spectrum
+save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids] onoise_spectrum
 
 * check the operating point
 op
 set op_plot = $curplot
 let vref_op = v(vref)
 let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-let branch_op = @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids]
+let branch_op = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
@@ -49,7 +49,7 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
 
   * The noise run solves its own operating point, so check that it is the same.
   let branch_op = {$op_plot}.branch_op
-  let branch_noise = @n.xdut.xcore.xmp3.nsg13_hv_pmos[ids][0]
+  let branch_noise = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0]
   let inject_noise = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0]
   if (abs(branch_noise/branch_op - 1) < 1m) & (abs(inject_noise) < 10n)
 

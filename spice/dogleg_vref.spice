@@ -8,11 +8,10 @@ xamp vdda vssa gate casc tail d1 d2 vref_amp
 xstart vdda vssa va vref_startup
 xtrim vref vssa trim[4] trim[3] trim[2] trim[1] trim[0] vref_trim
 
-* estimated wire loads, removed from a block once it is drawn
+* estimated loads of the wiring between the blocks
+* va and vb lie inside the drawn core, whose extraction carries their wiring.
 cwire_gate gate vssa 60f
 cwire_casc casc vssa 30f
-cwire_va va vssa 25f
-cwire_vb vb vssa 25f
 cwire_tail tail vssa 15f
 cwire_d1 d1 vssa 15f
 cwire_d2 d2 vssa 15f
