@@ -33,7 +33,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym | setup
 # drawn core: Magic writes the GDS, then the rppd arrays get their EXTBlock
 layout: build/layout/vref_core.gds
 
-build/layout/vref_core.gds: layout/vref_core.tcl layout/extblock.py
+build/layout/vref_core.gds: layout/vref_core.tcl layout/extblock.py | setup
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vref_core.tcl > build/layout/magic.log 2>&1 || \
 	  { tail -20 build/layout/magic.log; exit 1; }
@@ -48,7 +48,7 @@ build/extracted/vref_core_sim.spice: build/layout/vref_core.gds build/xschem/vre
 	$(PYTHON) layout/extracted.py build/extracted/vref_core.spice $@
 
 # power-up and trim at the typical corner
-main: netlists extracted
+main: setup netlists extracted
 	signoff sim signoff/dogleg_vref.toml power_up --corner tt
 	signoff sim signoff/dogleg_vref.toml trim --corner tt
 

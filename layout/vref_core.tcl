@@ -42,6 +42,13 @@ proc stack {from to x y} {
     }
 }
 
+# from a device terminal on metal1 to a metal3 track, on a metal2 riser
+proc drop {x from to} {
+    via 1 $x $from
+    vwire m2 $x $from $to
+    via 2 $x $to
+}
+
 # A tap is a row of contacts inside diffusion that reaches 0.1 um further, because the generated
 # cuts can stop 0.06 um from the end of the contact area.
 proc tap {kind x1 y1 x2 y2} {
@@ -347,12 +354,8 @@ foreach x $mirror_x branch $mirror_branch {
     place $mirror MP${branch}_[expr {int($x)}] $x $mirror_y
     set source [expr {$x + 2.69}]
     set drain [expr {$x - 2.69}]
-    via 1 $source [expr {$mirror_y + 3.5}]
-    vwire m2 $source [expr {$mirror_y + 3.5}] [source_track $branch]
-    via 2 $source [source_track $branch]
-    via 1 $drain [expr {$mirror_y - 3.5}]
-    vwire m2 $drain [expr {$mirror_y - 3.5}] [middle_track $branch]
-    via 2 $drain [middle_track $branch]
+    drop $source [expr {$mirror_y + 3.5}] [source_track $branch]
+    drop $drain [expr {$mirror_y - 3.5}] [middle_track $branch]
 }
 rect m1 [expr {[lindex $mirror_x 0] - 2.48}] [expr {$mirror_y + 5.045}] [expr {[lindex $mirror_x end] + 2.48}] [expr {$mirror_y + 5.45}]
 
@@ -361,19 +364,13 @@ foreach x $cascode_x branch {1 2 3} {
     place $cascode MC${branch} $x $lower_y
     set source [expr {$x + 0.69}]
     set drain [expr {$x - 0.69}]
-    via 1 $source [expr {$lower_y + 3.5}]
-    vwire m2 $source [expr {$lower_y + 3.5}] [middle_track $branch]
-    via 2 $source [middle_track $branch]
-    via 1 $drain [expr {$lower_y - 3.5}]
-    vwire m2 $drain [expr {$lower_y - 3.5}] [output_track $branch]
-    via 2 $drain [output_track $branch]
+    drop $source [expr {$lower_y + 3.5}] [middle_track $branch]
+    drop $drain [expr {$lower_y - 3.5}] [output_track $branch]
 }
 rect m1 [expr {[lindex $cascode_x 0] - 0.48}] [expr {$lower_y + 5.045}] [expr {[lindex $cascode_x end] + 0.48}] [expr {$lower_y + 5.45}]
 
 # branch tracks
 foreach branch {1 2 3} {
-    set xs {}
-    foreach x $mirror_x b $mirror_branch { if {$b == $branch} { lappend xs [expr {$x + 2.69}] [expr {$x - 2.69}] } }
     set xs_source {}
     foreach x $mirror_x b $mirror_branch { if {$b == $branch} { lappend xs_source [expr {$x + 2.69}] } }
     set rs_end_x [expr {12.5 + $branch}]
@@ -395,15 +392,9 @@ foreach x $pair_x side $pair_side {
     place $mirror MI${side}_[expr {int($x)}] $x $lower_y
     set source [expr {$x + 2.69}]
     set drain [expr {$x - 2.69}]
-    via 1 $x [expr {$lower_y + 5.125}]
-    vwire m2 $x [expr {$lower_y + 5.125}] [lindex $pair_gate_track $side]
-    via 2 $x [lindex $pair_gate_track $side]
-    via 1 $drain [expr {$lower_y - 3.5}]
-    vwire m2 $drain [expr {$lower_y - 3.5}] [lindex $pair_drain_track $side]
-    via 2 $drain [lindex $pair_drain_track $side]
-    via 1 $source [expr {$lower_y - 3.5}]
-    vwire m2 $source [expr {$lower_y - 3.5}] $tail_track
-    via 2 $source $tail_track
+    drop $x [expr {$lower_y + 5.125}] [lindex $pair_gate_track $side]
+    drop $drain [expr {$lower_y - 3.5}] [lindex $pair_drain_track $side]
+    drop $source [expr {$lower_y - 3.5}] $tail_track
 }
 set pair_left [expr {[lindex $pair_x 0] - 3.46 - 0.6}]
 set pair_right [expr {[lindex $pair_x end] + 3.46 + 0.6}]
@@ -418,9 +409,7 @@ set tap_y [expr {$lower_y - 6.6}]
 rect nwell $pair_left [expr {$tap_y - 0.8}] $pair_right [expr {$lower_y + 5.525 + 0.6}]
 tap ntap [expr {$pair_left + 0.6}] [expr {$tap_y - 0.15}] [expr {$pair_right - 0.6}] [expr {$tap_y + 0.15}]
 rect m1 [expr {$pair_left + 0.55}] [expr {$tap_y - 0.2}] [expr {$pair_right - 0.55}] [expr {$tap_y + 0.2}]
-via 1 [expr {$pair_left + 0.8}] $tap_y
-vwire m2 [expr {$pair_left + 0.8}] $tap_y $tail_track
-via 2 [expr {$pair_left + 0.8}] $tail_track
+drop [expr {$pair_left + 0.8}] $tap_y $tail_track
 
 # mirror and cascode well, tapped above the mirror row and below the cascode row
 set mirror_tap_y [expr {$mirror_y + 6.4}]

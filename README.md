@@ -69,22 +69,32 @@ The CPU time of each bench at the typical corner, from `/usr/bin/time signoff si
 | trim_ratio | 4 | 4 |
 | vbe | 1 | 1 |
 
+## The drawn core
+
+The core (`vref_core`) is drawn by `layout/vref_core.tcl`, a Magic Tcl script on the kit's Magic technology, and `make layout` writes its GDS to `build/layout/vref_core.gds`. The GDS is never committed. From the bottom up, the cell holds:
+
+- the 1:8 npn13G2 pair as a 3 by 3 common centroid of eight-device groups, Q1 in the centre group, each device with contacted substrate ties on its ring;
+- R0, R1A and R1B as one interdigitated array of the unit U (11 rows of 52 units), with a dummy unit at both ends of every row and a ring of substrate ties;
+- the cascodes MC1 to MC3 and, in a well of its own on the tail, the input pair MI1 and MI2 as ABBA;
+- the mirror MP1 to MP3 as ABCCBA;
+- Rs1 to Rs3 as a second interdigitated array (6 rows of 39 units).
+
+![vref_core layout](doc/vref_core_layout.png)
+
+The npn13G2 devices are the kit's own cell from `sg13g2_pr.gds`, because Magic's npn drawing fails the kit's DRC deck. Magic writes rppd without its EXTBlock layer, so `layout/extblock.py` adds one block over each row of units. `make extracted` runs `signoff extract` and then `layout/extracted.py`, which writes the netlist that the benches simulate (`doc/notes/extracted-core-netlist.md` gives the reasons). The picture is made by `python3 layout/plot_layout.py build/layout/vref_core.gds doc/vref_core_layout.png`.
+
+`signoff/vref_core.toml` signs the core off alone: DRC in the kit's deck, LVS, extraction, the core bench (ΔVBE over absolute temperature at the core's balanced point, row core_dvbe) and two of the kit's rules measured by the project's own scripts, `layout/rule_lu_b.py` (LU.b, every N+ area outside a well within 20 µm of a contacted substrate tie) and `layout/rule_wide_metal.py` (M1.e, M1.f, Mn.e, Mn.f and TM2.bR). Each prints its count of violations, with a row of at most 0.
+
 ## Using the project
 
-You need the tools of this machine: ngspice 45, xschem, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3 with numpy and scipy, and `signoff`, the project's sign-off command. signoff judges what the project builds against the locked limits in `signoff/dogleg_vref.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
+You need the tools of this machine: ngspice 45, xschem, Magic, KLayout's Python module, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3, and `signoff`, the project's sign-off command. signoff judges what the project builds against the locked limits in `signoff/dogleg_vref.limits.toml` and the core's own rows in `signoff/vref_core.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing is listed in `signoff/pending`, which `make test` prints.
 
-Set up once with:
+On a fresh machine, two commands are enough:
 
-```
-python3 -m pip install numpy scipy pytest matplotlib
-mkdir -p ~/.xschem
-```
-
-Then:
-
-- `make` netlists the leaf cells and runs the power-up and trim benches at the typical corner, which print VREF, the trim code and the box TC.
-- `make vbe` repeats the VBE(T) block run that sets R1/R0.
+- `make` installs the Python packages that the project imports when they are missing (numpy, scipy, pytest, matplotlib, klayout), netlists the leaf cells, draws and extracts the core, and runs the power-up and trim benches at the typical corner, which print VREF, the trim code and the box TC.
 - `make test` runs the pytest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. This is the command that CI runs.
+
+`make vbe` repeats the VBE(T) block run that sets R1/R0.
 
 The leaf schematics in `xschem/` are drawn xschem schematics, and they are the source of the four leaf cells. You edit them in xschem with the kit's settings (`xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/vref_core.sch`), and `make netlists` writes `build/xschem/CELL.spice` from each. Every unit string and device array is one vector instance, so `R1A[1:268]` netlists as 268 units in series and `Q2[1:64]` as 64 devices in parallel, each with its own mismatch draw. The reason for each size is written beside its device. The top level `spice/dogleg_vref.spice` is hand-written and connects the cells by position, so the pin order of each `CELL.sym` must not change.
 
@@ -93,9 +103,10 @@ The leaf schematics in `xschem/` are drawn xschem schematics, and they are the s
 | Folder | Contents |
 |---|---|
 | xschem/ | schematics and symbols of vref_core, vref_amp, vref_startup and vref_trim |
+| layout/ | the Magic Tcl script of vref_core, the EXTBlock and netlist steps, the two rule scripts and the layout picture |
 | spice/ | dogleg_vref.spice, the top level |
 | benches/ | ngspice decks of the benches |
 | dogleg_vref/ | Python: measurement, the trim search, the device-voltage check |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest, with inputs in tests/cases/ |
+| signoff/ | the two configurations, the locked limits and the pending list |
+| tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | design review, design notes, recorded runs |
