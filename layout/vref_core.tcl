@@ -42,6 +42,17 @@ proc stack {from to x y} {
     }
 }
 
+# a guard ring of taps, its contact rows centred on the edges of a rectangle
+proc ring {kind left bottom right top} {
+    tap $kind [expr {$left - 0.15}] [expr {$bottom - 0.15}] [expr {$right + 0.15}] [expr {$bottom + 0.15}]
+    tap $kind [expr {$left - 0.15}] [expr {$top - 0.15}] [expr {$right + 0.15}] [expr {$top + 0.15}]
+    tap $kind [expr {$left - 0.15}] [expr {$bottom - 0.15}] [expr {$left + 0.15}] [expr {$top + 0.15}]
+    tap $kind [expr {$right - 0.15}] [expr {$bottom - 0.15}] [expr {$right + 0.15}] [expr {$top + 0.15}]
+    foreach {x1 y1 x2 y2} [list $left $bottom $right $bottom $left $top $right $top $left $bottom $left $top $right $bottom $right $top] {
+        rect m1 [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+    }
+}
+
 # from a device terminal on metal1 to a metal3 track, on a metal2 riser
 proc drop {x from to} {
     via 1 $x $from
@@ -396,38 +407,34 @@ foreach x $pair_x side $pair_side {
     drop $drain [expr {$lower_y - 3.5}] [lindex $pair_drain_track $side]
     drop $source [expr {$lower_y - 3.5}] $tail_track
 }
-set pair_left [expr {[lindex $pair_x 0] - 3.46 - 0.6}]
-set pair_right [expr {[lindex $pair_x end] + 3.46 + 0.6}]
+set pair_left [expr {[lindex $pair_x 0] - 3.46 - 1.2}]
+set pair_right [expr {[lindex $pair_x end] + 3.46 + 1.2}]
+set pair_bottom [expr {$lower_y - 6.6}]
+set pair_top [expr {$lower_y + 6.4}]
 hwire m3 $va_spine_x [expr {[lindex $pair_x end]}] [lindex $pair_gate_track 1]
 hwire m3 $vb_spine_x [expr {[lindex $pair_x end-1]}] [lindex $pair_gate_track 2]
 hwire m3 [expr {[lindex $pair_x 0] - 2.69}] [expr {[lindex $pair_x end] - 2.69}] [lindex $pair_drain_track 1]
 hwire m3 [expr {[lindex $pair_x 1] - 2.69}] [expr {[lindex $pair_x 2] - 2.69}] [lindex $pair_drain_track 2]
 hwire m3 [expr {$pair_left + 0.6}] [expr {[lindex $pair_x end] + 2.69}] $tail_track
 
-# pair well and its tap on the tail
-set tap_y [expr {$lower_y - 6.6}]
-rect nwell $pair_left [expr {$tap_y - 0.8}] $pair_right [expr {$lower_y + 5.525 + 0.6}]
-tap ntap [expr {$pair_left + 0.6}] [expr {$tap_y - 0.15}] [expr {$pair_right - 0.6}] [expr {$tap_y + 0.15}]
-rect m1 [expr {$pair_left + 0.55}] [expr {$tap_y - 0.2}] [expr {$pair_right - 0.55}] [expr {$tap_y + 0.2}]
-drop [expr {$pair_left + 0.8}] $tap_y $tail_track
+# pair well with its guard ring on the tail
+rect nwell $pair_left [expr {$pair_bottom - 0.8}] $pair_right [expr {$pair_top + 0.8}]
+ring ntap [expr {$pair_left + 0.6}] $pair_bottom [expr {$pair_right - 0.6}] $pair_top
+drop [expr {$pair_left + 0.6}] $pair_bottom $tail_track
 
-# mirror and cascode well, tapped above the mirror row and below the cascode row
-set mirror_tap_y [expr {$mirror_y + 6.4}]
-set cascode_tap_y [expr {$lower_y - 6.6}]
-set well_left [expr {[lindex $mirror_x 0] - 3.46 - 0.6}]
-set well_right [expr {[lindex $mirror_x end] + 3.46 + 0.6}]
+# mirror and cascode well, a guard ring around each row on vdda
+set mirror_top [expr {$mirror_y + 6.4}]
+set mirror_bottom [expr {$mirror_y - 6.6}]
+set cascode_bottom [expr {$lower_y - 6.6}]
+set well_left [expr {[lindex $mirror_x 0] - 3.46 - 1.2}]
+set well_right [expr {[lindex $mirror_x end] + 3.46 + 1.2}]
 set cascode_left [expr {[lindex $cascode_x 0] - 3.0}]
-set cascode_right [expr {[lindex $cascode_x end] + 2.2}]
-rect nwell $well_left [expr {$mirror_y - 5.715 - 0.6}] $well_right [expr {$mirror_tap_y + 0.8}]
-rect nwell $cascode_left [expr {$cascode_tap_y - 0.8}] $cascode_right [expr {$mirror_y - 5.715}]
-tap ntap [expr {$well_left + 0.6}] [expr {$mirror_tap_y - 0.15}] [expr {$well_right - 0.6}] [expr {$mirror_tap_y + 0.15}]
-rect m1 [expr {$well_left + 0.55}] [expr {$mirror_tap_y - 0.2}] $vdda_bus_x [expr {$mirror_tap_y + 0.2}]
-tap ntap [expr {$cascode_left + 0.6}] [expr {$cascode_tap_y - 0.15}] [expr {$cascode_right - 0.6}] [expr {$cascode_tap_y + 0.15}]
-rect m1 [expr {$cascode_left + 0.55}] [expr {$cascode_tap_y - 0.2}] [expr {$cascode_right - 0.55}] [expr {$cascode_tap_y + 0.2}]
-set tie_x [expr {$cascode_left + 0.8}]
-via 1 $tie_x $cascode_tap_y
-vwire m2 $tie_x $cascode_tap_y $mirror_tap_y
-via 1 $tie_x $mirror_tap_y
+set cascode_right [expr {[lindex $cascode_x end] + 2.6}]
+rect nwell $well_left [expr {$mirror_bottom - 0.8}] $well_right [expr {$mirror_top + 0.8}]
+rect nwell $cascode_left [expr {$cascode_bottom - 0.8}] $cascode_right [expr {$mirror_bottom - 0.8}]
+ring ntap [expr {$well_left + 0.6}] $mirror_bottom [expr {$well_right - 0.6}] $mirror_top
+ring ntap [expr {$cascode_left + 0.6}] $cascode_bottom [expr {$cascode_right - 0.6}] $mirror_bottom
+rect m1 [expr {$well_right - 0.6}] [expr {$mirror_top - 0.2}] $vdda_bus_x [expr {$mirror_top + 0.2}]
 
 # ------------------------------------------------------------------
 # nets between the blocks
@@ -473,8 +480,8 @@ foreach y [list $r_bottom $rs_bottom] {
 
 # vdda bus from the mirror well tap to the Rs string starts
 set vdda_top [lindex $rs_strings 2 1]
-vwire m3 $vdda_bus_x $mirror_tap_y $vdda_top
-stack 1 3 $vdda_bus_x $mirror_tap_y
+vwire m3 $vdda_bus_x $mirror_top $vdda_top
+stack 1 3 $vdda_bus_x $mirror_top
 foreach string [lrange $rs_strings 0 2] {
     lassign $string start_x start_y
     hwire m2 $start_x $vdda_bus_x $start_y
