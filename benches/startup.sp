@@ -5,7 +5,9 @@
 * timing from the ramp that signoff sets
 .csparam t_settle={ramp*2.5/vdd+100u}
 .csparam t_end={ramp+300u}
-.csparam step_max={min(ramp/100, 1u)}
+* At ramp/100 the solver stalls where the start-up inverter switches, 4.7 us into a
+* 10 us ramp at ss, 3.6 V, -40 C, so the step is capped at ramp/200.
+.csparam step_max={min(ramp/200, 1u)}
 
 * supply ramp from zero
 vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})

@@ -26,7 +26,9 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 .control
 option reltol=1e-4 method=gear
 save v(vref) i(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-tran 0.1u 200u uic
+* Cap the step at 50 ns. At 100 ns the solver stalls where the start-up inverter
+* switches, 4.7 us into the ramp at ss, 3.6 V, -40 C.
+tran 0.1u 200u 0 50n uic
 
 * average over the settled part, from the transient because an operating point can hide a latch
 meas tran idd_avg avg i(vdda) from=150u to=200u
