@@ -123,7 +123,9 @@ def power_up(codes, keep_state=False, temp=TRIM_TEMP):
         # keep every node on the hold grid only, for the nodesets of a later deck
         lines += ["option interp", f"save all {INJECTOR}", f"tran {HOLD / 2:.9g} {stop:.9g} uic"]
     else:
-        lines += [f"save v(vref) v(xdut.va) v(xdut.vb) {INJECTOR}", f"tran 0.1u {stop:.9g} uic"]
+        # The 50 ns step limit keeps the solver from stalling where the start-up inverter switches
+        # during the ramp (ss, 3.6 V, -40 C), as in the power_up bench.
+        lines += [f"save v(vref) v(xdut.va) v(xdut.vb) {INJECTOR}", f"tran 0.1u {stop:.9g} 0 50n uic"]
     for index, code in enumerate(codes):
         at = (index + 1) * HOLD - SETTLED
         tag = f"code{code}"
