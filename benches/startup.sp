@@ -5,9 +5,10 @@
 * timing from the ramp that signoff sets
 .csparam t_settle={ramp*2.5/vdd+100u}
 .csparam t_end={ramp+300u}
-* At ramp/100 the solver stalls where the start-up inverter switches, 4.7 us into a
-* 10 us ramp at ss, 3.6 V, -40 C, so the step is capped at ramp/200.
-.csparam step_max={min(ramp/200, 1u)}
+* Longer steps stall the solver while the start-up switches: at ramp/100, 4.7 us into a 10 us
+* ramp (ss, 3.6 V, -40 C), and at 1 us, 5.9 ms into a 10 ms ramp (ss_cold, one mismatch sample of
+* the extracted core). The step is capped at ramp/200 and at 0.5 us.
+.csparam step_max={min(ramp/200, 0.5u)}
 
 * supply ramp from zero
 vdda vdda 0 dc {vdd} pwl(0 0 {ramp} {vdd})

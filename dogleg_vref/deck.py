@@ -24,6 +24,9 @@ TRIM_TEMP = 27
 
 SOLVER = "option reltol=1e-4 method=gear"
 
+# Longer steps stall the solver where the start-up inverter switches during the ramp.
+STEP_LIMIT = 50e-9
+
 
 class Corner:
     """What signoff hands a command bench, from its environment"""
@@ -121,11 +124,9 @@ def power_up(codes, keep_state=False, temp=TRIM_TEMP):
     lines = [f"option temp={temp}"] if temp is not None else []
     if keep_state:
         # keep every node on the hold grid only, for the nodesets of a later deck
-        lines += ["option interp", f"save all {INJECTOR}", f"tran {HOLD / 2:.9g} {stop:.9g} uic"]
+        lines += ["option interp", f"save all {INJECTOR}", f"tran {HOLD / 2:.9g} {stop:.9g} 0 {STEP_LIMIT:.9g} uic"]
     else:
-        # The 50 ns step limit keeps the solver from stalling where the start-up inverter switches
-        # during the ramp (ss, 3.6 V, -40 C), as in the power_up bench.
-        lines += [f"save v(vref) v(xdut.va) v(xdut.vb) {INJECTOR}", f"tran 0.1u {stop:.9g} 0 50n uic"]
+        lines += [f"save v(vref) v(xdut.va) v(xdut.vb) {INJECTOR}", f"tran 0.1u {stop:.9g} 0 {STEP_LIMIT:.9g} uic"]
     for index, code in enumerate(codes):
         at = (index + 1) * HOLD - SETTLED
         tag = f"code{code}"
