@@ -27,47 +27,51 @@ A PTAT current, ΔVBE/R0, and a CTAT current, VBE/R1, from a 1:8 npn13G2 pair ar
 
 ## Results
 
-Every figure below is from the schematic view (xschem netlists of the four leaf cells under the hand-written top level, with estimated wire loads), simulated by `signoff run signoff/dogleg_vref.toml`. No layout has been drawn yet, so nothing here comes from an extracted layout, and the model is not built yet. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
+Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make test`, in a fresh clone). The core is simulated from its extracted layout (the drawn `vref_core`, with its wiring capacitance), and the amplifier, the start-up and the trim resistor from their schematics, with estimated loads on the nets between the blocks. signoff's table calls this mix "the schematic", because not every cell is drawn. The model is not built yet. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
 
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Where |
 |---|---|---|---|
 | VREF after power-up, code 16 | 0.582 to 0.618 V (tt) | 0.604 V | tt |
 | Box TC, -40 to 125 °C, trimmed code | 60 ppm/°C or less | 24.0 ppm/°C | ss_cold |
-| VREF at 27 °C after trim, 20 mismatch samples | within ±1 % | +0.33 % | tt, sample 4 |
+| VREF at 27 °C after trim, 20 mismatch samples | within ±1 % | +0.31 % | ss_cold, sample 14 |
 | Line sensitivity, 2.5 to 3.6 V | 3 mV or less | 0.38 mV | ff_hot, 125 °C |
 | DC PSRR | 50 dB or more | 67.9 dB | ff_hot |
-| Loop phase margin, 0.5 pF + 2 pF | 50° or more | 73.2° (DC loop gain 50.5 to 55.6 dB, crossover 420 to 465 kHz) | tt |
+| Loop phase margin, 0.5 pF + 2 pF | 50° or more | 71.2° (DC loop gain 50.5 to 55.6 dB, crossover 420 to 465 kHz) | tt |
 | Start-up error 100 µs after 2.5 V, 10 µs and 10 ms ramps | 1 % or less | 0.042 % | ff_hot, 10 ms |
+| Start-up error under mismatch, ss_cold, 20 samples, both ramps | 1 % or less | 0.00002 % | sample 1, 10 µs |
 | Injector leakage, 125 °C | under 10 nA | 0.008 nA | ff_hot |
 | Supply current, 3.3 V | 40 µA or less | 34.0 µA | tt |
-| TC after trim under mismatch (stretch) | 100 ppm/°C or less | 88.6 ppm/°C | ss_cold, sample 14 |
+| TC after trim under mismatch (stretch) | 100 ppm/°C or less | 83.8 ppm/°C | ff_hot, sample 2 |
 | Output noise at 1 kHz (stretch) | 1 µV/√Hz or less | 0.90 µV/√Hz | ff_hot |
-| Amplifier offset before trim, 3 sigma | quoted | 3.1 to 3.5 mV | all three |
-| VREF before trim, 3 sigma | quoted | 3.4 to 4.2 % | all three |
+| Amplifier offset before trim, mean ± 3 sigma of 20 samples | quoted | -2.8 to +3.0 mV | all three |
+| VREF error before trim, mean ± 3 sigma of 20 samples | quoted | -4.3 to +5.1 % | all three |
 | Trim step, all 32 codes | 0.62 to 0.66 % | 0.639 to 0.657 % | ss_cold |
 | Largest hv device voltage, settled | 3.0 V or less | 2.90 V | ff_hot |
 | Model against transistors | 1 mV or less | not built yet | |
 
-The whole run took 14 min 17 s of wall time and 74 min 45 s of CPU on 8 cores (`time signoff run signoff/dogleg_vref.toml`, with other simulations sharing the machine).
+The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Both planted faults are caught: `startup_sense_grounded` by function_typ and `npn_ties_missing` by lu_b_violations.
 
-The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/`, and the review of the plan in `doc/design_review.rst`.
+`make test` in a fresh clone took 33 min 47 s of wall time and 253 min of CPU on 8 cores (`time bash .ci/run` with an empty HOME), nearly all of it in `signoff run signoff/dogleg_vref.toml`.
 
-The CPU time of each bench at the typical corner, from `/usr/bin/time signoff sim signoff/dogleg_vref.toml BENCH --corner tt` (trim includes its 20 mismatch samples, line its two temperatures, startup its three runs), is:
+The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`, on the schematic view), and the review of the plan in `doc/design_review.rst`.
 
-| Bench | CPU (s) | Wall (s) |
-|---|---|---|
-| power_up | 13 | 12 |
-| trim | 764 | 111 |
-| line | 129 | 104 |
-| psrr | 12 | 11 |
-| loop | 21 | 21 |
-| startup | 66 | 36 |
-| stress | 5 | 5 |
-| supply | 7 | 7 |
-| noise | 11 | 10 |
-| codes | 143 | 142 |
-| trim_ratio | 4 | 4 |
-| vbe | 1 | 1 |
+The CPU time of each bench at the typical corner, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt` on the same build (extracted core), is given below. `signoff sim` runs every row of a bench at the corner it is given, so trim includes its 20 mismatch samples and startup its 20 samples at both ramps, which `signoff run` makes at ss_cold only.
+
+| Bench | Runs | CPU (s) | Wall (s) |
+|---|---|---|---|
+| power_up | 1 | 35 | 34 |
+| trim | 21 | 2032 | 288 |
+| line | 2 | 235 | 181 |
+| psrr | 1 | 37 | 36 |
+| loop | 1 | 42 | 42 |
+| startup | 43 | 4343 | 637 |
+| stress | 1 | 14 | 13 |
+| supply | 1 | 29 | 28 |
+| noise | 1 | 34 | 34 |
+| codes | 1 | 245 | 244 |
+| trim_ratio | 1 | 4 | 3 |
+| vbe | 1 | 1 | 1 |
+| core (`signoff/vref_core.toml`) | 1 | 4 | 3 |
 
 ## The drawn core
 
