@@ -127,7 +127,6 @@ set npn_py 7.6
 set npn_cols 12
 set npn_rows 6
 set npn_right [expr {$npn_x0 + ($npn_cols - 1) * $npn_px}]
-set npn_top [expr {$npn_y0 + ($npn_rows - 1) * $npn_py}]
 
 set q2_bus_x 4.4
 set vssa_bus_x 96.0
@@ -334,11 +333,12 @@ set r_strings [unit_array r $resistor 12.0 $r_y0 11 54 {{R1A 268} {R1B 268} {R0 
 lassign [lindex $r_strings 0] r1a_start_x r1a_start_y r1a_end_x r1a_end_y
 lassign [lindex $r_strings 1] r1b_start_x r1b_start_y r1b_end_x r1b_end_y
 lassign [lindex $r_strings 2] r0_start_x r0_start_y r0_end_x r0_end_y
-lassign [lindex $r_strings 3] r_left r_bottom r_right r_top
+set r_bottom [lindex $r_strings 3 1]
+set r_right [lindex $r_strings 3 2]
 
 set rs_y0 236.5
 set rs_strings [unit_array rs $resistor 20.0 $rs_y0 6 41 {{RS1 78} {RS2 78} {RS3 78}}]
-lassign [lindex $rs_strings 3] rs_left rs_bottom rs_right rs_top
+set rs_bottom [lindex $rs_strings 3 1]
 
 # ------------------------------------------------------------------
 # mirror, cascodes and input pair
