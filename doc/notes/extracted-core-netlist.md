@@ -14,6 +14,6 @@ Three things in the extracted netlist differ from the schematic.
 
 ## Fix
 
-`make extracted` runs `signoff extract` and then `layout/extracted.py`, which writes the netlist that both configurations simulate (their `extracted` key). It puts `selft=0` back on every npn13G2, gives each rppd its share of the body capacitance at its two ends (half at each), and moves couplings under 0.1 fF to ground at both of their nets. No capacitance is dropped. Only the LVS-matched devices and nets of the extraction are used, and signoff checks the result against the schematic again.
+`make extracted` runs `signoff extract` and then `layout/extracted.py`, which writes the netlist that both configurations simulate (their `extracted` key). It puts `selft=0` back on every npn13G2, gives each rppd its share of the body capacitance at its two ends (half at each), and moves couplings under 0.1 fF to ground at both of their nets. No capacitance is dropped, except the body share that lands on a resistor end tied to vssa, where it would be a capacitor from vssa to vssa. Only the LVS-matched devices and nets of the extraction are used, and signoff checks the result against the schematic again.
 
 The core bench then takes 4.6 s, and the power-up transient 34 s at tt. Its VREF is 0.60403 V against 0.60400 V on the schematic (`signoff sim signoff/dogleg_vref.toml power_up --corner tt`).
