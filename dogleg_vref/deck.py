@@ -72,7 +72,7 @@ def circuit(corner, codes):
 .include {corner.netlist}
 .include {corner.root / "spice" / "dogleg_vref.spice"}
 
-vdda vdda 0 dc {corner.vdd} pwl(0 0 {RAMP} {corner.vdd})
+vdda vdda 0 dc {corner.vdd} ac 1 pwl(0 0 {RAMP} {corner.vdd})
 
 {sources}
 rbit4 bit4 trim4 1k

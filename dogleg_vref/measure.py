@@ -125,7 +125,7 @@ def worst(values, kind):
 RAW_HEADER = ("title", "date", "command", "plotname", "flags", "no. variables", "no. points")
 
 
-def read_rawfile(path):
+def read_rawfile(path, repeated_names=False):
     """Every point of an ASCII rawfile, as (names, kinds, rows)"""
     path = Path(path)
     try:
@@ -172,17 +172,20 @@ def read_rawfile(path):
     # variables
     names = []
     kinds = []
+    seen = set()
     number += 1
     for index in range(count):
         if number >= len(lines):
             raise MeasureError(f"{where}: {index} of {count} variables listed")
-        words = lines[number].split()
+        # split on tabs, because noise generator names hold spaces
+        words = [word.strip() for word in lines[number].split("\t") if word.strip()]
         number += 1
         if len(words) < 3 or words[0] != str(index):
             raise MeasureError(f"{where}:{number}: variable {index} expected, got {lines[number - 1].strip()!r}")
         name = words[1].lower()
-        if name in names:
+        if name in seen and not repeated_names:
             raise MeasureError(f"{where}:{number}: variable {name} listed twice")
+        seen.add(name)
         names.append(name)
         kinds.append(words[2].lower())
     if number >= len(lines) or lines[number].strip() != "Values:":

@@ -40,17 +40,16 @@ def choose_code(corner, v_center, step):
     code = trim_map.code_for_target(v_center, TARGET, direction)
 
     # step once more toward the target from the linear prediction
-    predicted = v_center + (code - CENTER) * step
-    neighbour = code + (direction if predicted < TARGET else -direction)
-    candidates = [code] + ([neighbour] if 0 <= neighbour < trim_map.CODES else [])
+    neighbour = trim_map.neighbour(code, v_center, step, TARGET)
+    candidates = [code] + ([neighbour] if neighbour is not None else [])
 
     figures = run(corner, "trim_choose", candidates, power_up(candidates, keep_state=True))
     measured = {candidate: check_state(figures, f"code{candidate}", WINDOW_CODE16) for candidate in candidates}
     return trim_map.nearer(TARGET, measured), measured
 
 
-def temperature_sweep(corner, code, v_trimmed):
-    """VREF from -40 to 125 C at the chosen code"""
+def temperature_sweep(corner, code, v_trimmed, at_trim_temp="", options=""):
+    """VREF from -40 to 125 C at the chosen code, with other analyses at 27 C if asked"""
     control = "\n".join([
         f"option temp={TRIM_TEMP}",
         "op",
@@ -58,12 +57,14 @@ def temperature_sweep(corner, code, v_trimmed):
         f"let inject_trimmed = {INJECTOR}",
         'echo "vref_trimmed = $&vref_trimmed"',
         'echo "inject_trimmed = $&inject_trimmed"',
+        at_trim_temp,
         SWEEP_COLD,
         f"wrdata sweep_cold.txt v(vref) {INJECTOR}",
         SWEEP_HOT,
         f"wrdata sweep_hot.txt v(vref) {INJECTOR}",
     ])
-    figures = run(corner, "trim_sweep", [code], control, start=nodesets(corner.folder / "power_up.raw"))
+    start = f"{options}\n{nodesets(corner.folder / 'power_up.raw')}"
+    figures = run(corner, "trim_sweep", [code], control, start=start)
 
     # the operating point must be the power-up's state
     v_operating = check_state(figures, "trimmed", WINDOW_TRIMMED)

@@ -71,3 +71,12 @@ def code_for_target(v_at_16, target=0.6, direction=-1):
     candidates = {code: v_at_16 * map_units(code) / reference for code in range(CODES)}
 
     return nearer(target, candidates)
+
+
+def neighbour(code, v_center, step, target=0.6):
+    """The code next to `code` on the side where the linear prediction misses the target"""
+    _check(code)
+    direction = 1 if step > 0 else -1
+    predicted = v_center + (code - CENTER_CODE) * step
+    candidate = code + (direction if predicted < target else -direction)
+    return candidate if 0 <= candidate < CODES else None
