@@ -66,6 +66,15 @@ if (vref_code16_v > 0.54) & (vref_code16_v < 0.66) & (inject_max < 10n)
   echo "step_max_pct = $&step_max_pct"
   echo "vref_code0_v = $&vref_code0_v"
   echo "vref_code31_v = $&vref_code31_v"
+
+  * write VREF against code, in a plot of its own with the code as scale
+  setplot new
+  let trim_code = vector(32)
+  setscale trim_code
+  let vref = vref_code
+  set wr_singlescale
+  set wr_vecnames
+  wrdata vref_vs_code.txt vref
 else
   echo "state check failed: VREF $&vref_code16_v V at code 16, injector up to $&inject_max A"
 end

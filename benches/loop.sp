@@ -95,6 +95,11 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
         let pm_deg = 180 + crossover_phase
         echo "crossover_hz = $&crossover"
         echo "pm_deg = $&pm_deg"
+
+        * write loop gain and phase against frequency
+        set wr_singlescale
+        set wr_vecnames
+        wrdata loop_vs_freq.txt loop_db loop_phase
       else
         echo "measure failed: crossover $&crossover Hz, phase $&crossover_phase deg"
       end

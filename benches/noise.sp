@@ -58,6 +58,11 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
     if vn_1k > 50n
       let vn_1k_uv = 1e6*vn_1k
       echo "vn_1k_uv = $&vn_1k_uv"
+
+      * write the output density against frequency
+      set wr_singlescale
+      set wr_vecnames
+      wrdata noise_vs_freq.txt onoise_spectrum
     else
       echo "noise check failed: $&vn_1k V/rtHz at 1 kHz"
     end

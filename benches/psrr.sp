@@ -52,6 +52,11 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
     if (rejection_1 > 0) & (rejection_1k > 0)
       echo "psrr_db = $&rejection_1"
       echo "psrr_1k_db = $&rejection_1k"
+
+      * write the rejection against frequency
+      set wr_singlescale
+      set wr_vecnames
+      wrdata psrr_vs_freq.txt rejection
     else
       echo "measure failed: rejection $&rejection_1 dB at 1 Hz, $&rejection_1k dB at 1 kHz"
     end

@@ -48,6 +48,18 @@ if (vref_final > 0.54) & (vref_final < 0.66) & (abs(inject_final) < 10n) & (t_cr
   let leak_na = abs(inject_final)*1e9
   echo "settle_error_pct = $&settle_error_pct"
   echo "leak_na = $&leak_na"
+
+  * Write the waveforms on a grid of 1001 points, because the run itself holds
+  * up to 20,000 points on the 10 ms ramp.
+  set tran_plot = $curplot
+  setplot new
+  let time = vector(1001)*t_end/1000
+  setscale time
+  let vdda = interpolate({$tran_plot}.v(vdda))
+  let vref = interpolate({$tran_plot}.v(vref))
+  set wr_singlescale
+  set wr_vecnames
+  wrdata startup_vs_time.txt vdda vref
 else
   echo "state check failed: final VREF $&vref_final V, injector $&inject_final A"
 end
