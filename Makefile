@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout extracted main vbe pytest signoff pending test clean
+.PHONY: all setup netlists layout extracted main vbe pytest signoff pending test datasheet clean
 
 all: main
 
@@ -67,6 +67,10 @@ signoff: netlists extracted
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
 	done; exit $$status
+
+# datasheet plots in doc/ from the last signoff run of dogleg_vref
+datasheet: setup
+	$(PYTHON) -m dogleg_vref.datasheet build/signoff/dogleg_vref doc --table
 
 pending:
 	@echo "== signoff/pending"

@@ -1,0 +1,3 @@
+* The cells of bench loop
+* vref_core, extracted by the project
+* vref_core

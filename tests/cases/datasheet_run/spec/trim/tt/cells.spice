@@ -1,0 +1,3 @@
+* The cells of bench trim
+* vref_core, extracted by the project
+* vref_core
