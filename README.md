@@ -27,6 +27,8 @@ A PTAT current, ΔVBE/R0, and a CTAT current, VBE/R1, from a 1:8 npn13G2 pair ar
 
 ## Results
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), tells you how to trim, load and simulate the reference in your circuit, and gives the electrical characteristics with their plots.
+
 Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make test`, in a fresh clone). The core is simulated from its extracted layout (the drawn `vref_core`, with its wiring capacitance), and the amplifier, the start-up and the trim resistor from their schematics, with estimated loads on the nets between the blocks. signoff's table calls this mix "the schematic", because not every cell is drawn. The model is not built yet. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
 
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Where |
@@ -98,7 +100,7 @@ On a fresh machine, two commands are enough:
 - `make` installs the Python packages that the project imports when they are missing (numpy, scipy, pytest, matplotlib, klayout), netlists the leaf cells, draws and extracts the core, and runs the power-up and trim benches at the typical corner, which print VREF, the trim code and the box TC.
 - `make test` runs the pytest suite, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`. This is the command that CI runs.
 
-`make vbe` repeats the VBE(T) block run that sets R1/R0.
+`make vbe` repeats the VBE(T) block run that sets R1/R0, and `make datasheet` redraws the datasheet's plots in `doc/` from the run that `signoff run signoff/dogleg_vref.toml` left in `build/signoff/dogleg_vref`.
 
 The leaf schematics in `xschem/` are drawn xschem schematics, and they are the source of the four leaf cells. You edit them in xschem with the kit's settings (`xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/vref_core.sch`), and `make netlists` writes `build/xschem/CELL.spice` from each. Every unit string and device array is one vector instance, so `R1A[1:268]` netlists as 268 units in series and `Q2[1:64]` as 64 devices in parallel, each with its own mismatch draw. The reason for each size is written beside its device. The top level `spice/dogleg_vref.spice` is hand-written and connects the cells by position, so the pin order of each `CELL.sym` must not change.
 
@@ -110,7 +112,7 @@ The leaf schematics in `xschem/` are drawn xschem schematics, and they are the s
 | layout/ | the Magic Tcl script of vref_core, the EXTBlock and netlist steps, the two rule scripts and the layout picture |
 | spice/ | dogleg_vref.spice, the top level |
 | benches/ | ngspice decks of the benches |
-| dogleg_vref/ | Python: measurement, the trim search, the device-voltage check |
+| dogleg_vref/ | Python: measurement, the trim search, the device-voltage check, the datasheet plots |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, recorded runs |
+| doc/ | the datasheet and its plots, design review, design notes, recorded runs |

@@ -1,0 +1,158 @@
+# dogleg-vref datasheet
+
+dogleg-vref is a 0.600 V current-mode (Banba) bandgap reference on IHP SG13G2. It is made to drive the reference buffer of a 12-bit SAR ADC. It runs from a 2.5 to 3.6 V analog supply over -40 to 125 °C, starts by itself when the supply comes up, and needs no clock and no logic. You set VREF to 0.600 V once, at 27 °C, with a 5-bit trim code that scales the output resistor. The code is static and must be held by your own register or fuses.
+
+The core sums a PTAT current (ΔVBE/R0) and a CTAT current (VBE/R1) from a 1:8 npn13G2 pair. An error amplifier holds the two core branches equal, and a third mirror branch copies the summed current into the trimmed output resistor R_out, so VREF = (R_out/R1)·(VBE + (R1/R0)·ΔVBE). The output is the top of R_out, fed by a cascoded mirror, so its output resistance is about R_out itself, 154 kΩ at code 16 (155 units of about 995 Ω at tt and 27 °C).
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdda | supply | 2.5 to 3.6 V | analog supply |
+| vssa | ground | 0 V | analog ground and substrate |
+| vref | output | 0.600 V after trim | reference output, to the buffer gate and the filter capacitor |
+| trim[4:0] | input | 1.2 V CMOS | scale trim, static. A 1 closes its switch and removes its segment from R_out |
+
+The subcircuit is `dogleg_vref` in `spice/dogleg_vref.spice`, with the pins in the order `vdda vssa vref trim[4] trim[3] trim[2] trim[1] trim[0]`.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdda | 2.5 | 3.3 | 3.6 | V |
+| Temperature | -40 | 27 | 125 | °C |
+| Trim pin high level | 1.08 | 1.2 | 1.32 | V |
+| Supply ramp time, 0 V to vdda | 0.01 | | 10 | ms |
+| Buffer gate capacitance on vref | | 0.5 | | pF |
+| Filter capacitance on vref (MIM) | | 2 | | pF |
+| DC load current on vref | | 0 | | A |
+
+The benches load vref with these two capacitors (cap_cmim, 18.2 µm and 36.5 µm square), and the loop, noise, PSRR and start-up figures below hold for that load. If your load differs, change it in the benches and rerun them before you rely on those figures. Do not draw DC current from vref. The output current is only about 3.9 µA, so a load of 10 nA already moves VREF by about 1.5 mV (0.26 %), and leakage on the vref net must be kept well below that.
+
+At 3.6 V the largest settled voltage on any hv device is 2.90 V (ff_hot), under the 3.0 V line of the kit's model cards (row startup_stress).
+
+## Electrical characteristics
+
+Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -40 °C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 3.6 V, 125 °C, bcs), and over the mismatch samples where a row has them. Typ is the tt corner without mismatch. The Limit column gives the limit of the row that judges the figure, from `signoff/dogleg_vref.limits.toml` or `signoff/dogleg_vref.toml`.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| VREF at code 16 after power-up, before trim | 0.601 | 0.604 | 0.605 | V | 0.582 to 0.618 at tt, 0.54 to 0.66 at every corner | schematic, CI |
+| VREF error from 0.600 V at 27 °C after trim, 20 mismatch samples per corner | -0.29 | | +0.31 | % | ±1 | schematic, CI |
+| Box TC, -40 to 125 °C, at the trimmed code | 9.5 | 9.6 | 24.0 | ppm/°C | 60 or less | schematic, CI |
+| Box TC at the trimmed code, 20 mismatch samples per corner | 8.2 | | 83.8 | ppm/°C | 100 or less (stretch) | schematic, CI |
+| Line sensitivity, vdda 2.5 to 3.6 V, at -40 °C and at 125 °C | 0.23 | | 0.38 | mV | 3 or less | schematic, CI |
+| PSRR at DC (1 Hz) | 67.9 | 71.4 | 77.6 | dB | 50 or more | schematic, CI |
+| PSRR at 1 kHz | 54.0 | 54.7 | 54.7 | dB | | schematic, CI |
+| Loop phase margin | 71.2 | 71.2 | 71.8 | ° | 50 or more | schematic, CI |
+| DC loop gain | 50.5 | 53.6 | 55.6 | dB | | schematic, CI |
+| Loop unity-gain frequency | 421 | 463 | 463 | kHz | | schematic, CI |
+| Output noise density at 1 kHz | 0.66 | 0.76 | 0.90 | µV/√Hz | 1 or less (stretch) | schematic, CI |
+| VREF error 100 µs after vdda reaches 2.5 V, 10 µs and 10 ms ramps | 0 | | 0.042 | % | 1 or less | schematic, CI |
+| VREF error 100 µs after vdda reaches 2.5 V, 20 mismatch samples at ss_cold, both ramps | 0 | | 0.00002 | % | 1 or less | schematic, CI |
+| Start-up injector current once settled, 125 °C | 0.0035 | 0.0055 | 0.0081 | nA | under 10 | schematic, CI |
+| Supply current at 3.3 V | | 34.0 | | µA | 40 or less, at tt | schematic, CI |
+| Trim step between neighbouring codes, all 32 codes | 0.639 | | 0.657 | % | 0.62 to 0.66 | schematic, CI |
+| Amplifier offset before trim, mean ± 3 sigma of 20 samples | -2.8 | | +3.0 | mV | quoted | schematic, CI |
+| VREF error before trim, mean ± 3 sigma of 20 samples | -4.3 | | +5.1 | % | quoted | schematic, CI |
+| Model against transistors, -40 to 125 °C | | | | mV | 1 or less | model, the model bench is not yet run |
+| Gain error after trim, worst over -40 to 125 °C, 2000 chips | | | | LSB | | model, the model bench is not yet run |
+
+In the Source column, "schematic" is what signoff's table calls the transistor runs. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) and its bench, which are not yet built. The two model rows will be filled from that bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
+
+## Trimming
+
+R_out is a string of unit resistors U with a base of 140 units and five segments of 16, 8, 4, 2 and 1 units. A bit of 1 closes its switch and removes its segment, so
+
+R_out = U·(171 - code)
+
+and VREF falls as the code rises. Code 0 gives 171 units and code 31 gives 140, about +10 % and -10 % around the nominal 155.5 units. Each step is about 0.64 % of VREF (0.639 to 0.657 % over the corners), so the trimmed error at 27 °C is within about half a step.
+
+Trim at 27 °C, once the reference has settled:
+
+1. Apply code 16 and read VREF (V16).
+2. Compute code = 171 - 155 · 0.600 / V16 and round it to the nearest integer in 0 to 31. This is the code whose predicted VREF, V16·(171 - code)/155, lies nearest 0.600 V.
+3. Apply that code and its neighbour on the other side of 0.600 V, read VREF at both, and keep the one nearer 0.600 V. If the predicted VREF is above 0.600 V, the neighbour is code + 1, otherwise it is code - 1.
+
+The check of the neighbour covers the small spread of the steps, which the map does not predict. For example, at tt V16 is 0.6040 V, so the computed code is 171 - 153.97 = 17.03, rounded to 17. Its prediction is 0.6001 V, so you also read code 18, and keep 17 (0.6001 V against 0.5962 V). The trim bench (`dogleg_vref/trim.py`) uses this rule at every corner and sample, and `dogleg_vref/trim_map.py` holds the map.
+
+![VREF at every trim code](vref_codes.png)
+
+VREF at every code at each corner's supply and temperature (codes bench, operating points from a settled power-up), with the step between neighbouring codes against the 0.62 to 0.66 % limits. Source: schematic. Run: `signoff sim signoff/dogleg_vref.toml codes --corner tt,ss_cold,ff_hot`.
+
+After trim, VREF over temperature stays within the box TC of the table. The curvature is the usual bandgap bow, and the mismatch samples add a tilt that the single-temperature trim does not remove.
+
+![VREF after trim over temperature](vref_temp.png)
+
+VREF from -40 to 125 °C at the trimmed code, at each corner (bold) and for its 20 mismatch samples. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+
+## Start-up
+
+The start-up senses node A of the core with an npn and injects current until the core conducts, then switches its injector off. Once settled, the injector carries under 0.01 nA. VREF is within 0.05 % of its final value 100 µs after vdda reaches 2.5 V for supply ramps from 10 µs to 10 ms.
+
+Note that on a fast ramp VREF overshoots before it settles. At tt with a 10 µs ramp, VREF rises to 0.696 V (+15 %) at 8 µs and is within 0.6 % of its final value at 11.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling figures are checked 100 µs after vdda reaches 2.5 V, so your ADC should not convert before then.
+
+![Start-up after a 10 µs and a 10 ms supply ramp](startup.png)
+
+vdda and VREF after supply ramps of 10 µs and 10 ms at tt, code 16. The dotted line is where the bench reads VREF, 100 µs after vdda reaches 2.5 V. Source: schematic. Run: `signoff sim signoff/dogleg_vref.toml startup --corner tt --samples 0 --at ramp=10u,10m`.
+
+## Supply rejection, loop and noise
+
+![PSRR against frequency](psrr.png)
+
+PSRR from vdda to vref at code 16, with 0.5 pF and 2 pF on vref. The rejection is 3 dB below its DC value at 80 to 250 Hz, falls by about 20 dB per decade above that, and has its minimum, 5.6 to 6.7 dB, at 500 to 630 kHz, close to the loop's unity-gain frequency. Filter vdda if your buffer needs more rejection there. Source: schematic. Run: `signoff sim signoff/dogleg_vref.toml psrr loop noise --corner tt,ss_cold,ff_hot`.
+
+![Loop gain and phase](loop_gain.png)
+
+Loop gain and phase, from Tian's method at the break between the amplifier's gate output and the core's gate port, with 0.5 pF and 2 pF on vref. The dot on each phase curve marks the unity-gain frequency. Source: schematic. Run: the same as for the PSRR plot.
+
+![Output noise density](noise.png)
+
+Output noise density at vref, code 16. Flicker noise sets the density below about 1 kHz (24 to 34 µV/√Hz at 1 Hz). Above it the density flattens at 0.31 to 0.42 µV/√Hz (100 kHz) and falls above a few hundred kilohertz. Source: schematic. Run: the same as for the PSRR plot.
+
+## Gain error of the ADC
+
+The model bench will evaluate 2000 chips, each trimmed by the rule above, and give each chip's worst gain error over temperature in 12-bit LSB at full scale. It will also compare the model with the transistor runs at the code that the transistor run chose. The model bench is not yet run, so these two plots are not yet made:
+
+- `doc/model_gain_error.png`, a histogram of the gain error at each corner;
+- `doc/model_vref.png`, the model's VREF(T) against the transistor runs, with their difference in mV against the 1 mV limit.
+
+## Simulating it in your circuit
+
+Include `spice/dogleg_vref.spice` and the netlists of the four cells (`make netlists extracted` writes them to `build/xschem/` and `build/extracted/`). The kit's ngspice models need the PSP, r3_cmc and mosvar OSDI modules. The benches use `option reltol=1e-4 method=gear`.
+
+A plain operating point of this circuit can run for minutes in gmin and source stepping, or end in a false state of the npn model, because the r3_cmc resistor model returns NaN from a first iteration far from the solution and the start-up nodes carry only nanoamperes (`doc/notes/operating-points.md`). The benches avoid it with a settled start, and you should do the same:
+
+1. Run a transient power-up with `uic`: vdda ramps from 0 to its value in 10 µs, the trim code is applied after 1 ns through 1 kΩ, and the run lasts 100 µs. Limit the step to 50 ns, because with longer steps the solver can stall where the start-up inverters switch during the ramp (`doc/notes/ramp-step-stalls.md`).
+2. Check that VREF lies between 0.54 and 0.66 V at code 16 and that the injector (`@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]`) carries under 10 nA at the end.
+3. Write the last point with `set filetype=ascii` and `write`, and put a `.nodeset` on every circuit node of the reference from it. Leave out device-internal nodes and the nodes that your sources drive.
+4. Run your DC, AC or noise analysis with those nodesets, so that its own operating point starts from the settled state.
+
+`dogleg_vref/settled.py` and `dogleg_vref/deck.py` do exactly this for the benches (`power_up` with `keep_state=True`, then `nodesets`), and `python3 -m dogleg_vref.settled DECK` runs a deck that instantiates the reference as `xdut`. For a transient of your whole circuit, ramp the supply with `uic` and the same step limit, and the reference starts by itself.
+
+For a `.noise` analysis, keep the Sparse solver (`.option sparse`), because KLU gives wrong `.noise` results. If you simulate the extracted core, use the netlist that `make extracted` writes (`build/extracted/vref_core_sim.spice`), which sets `selft=0` on every npn13G2 as the schematic does (`doc/notes/extracted-core-netlist.md`).
+
+## Layout of the core
+
+![vref_core layout](vref_core_layout.png)
+
+The drawn core (vref_core, 22,178 µm²), from `layout/vref_core.tcl`. It passes the kit's DRC and LVS. The picture is made by `layout/plot_layout.py` from the GDS that `make layout` writes.
+
+## Making the plots
+
+The plots above, except the layout picture, are generated by `python3 -m dogleg_vref.datasheet RUNDIR OUTDIR`. Each caption and each plot names the run that its data came from. `make datasheet` runs the script on `build/signoff/dogleg_vref`, which `signoff run signoff/dogleg_vref.toml` leaves, and then redraws every plot from that one run. RUNDIR can also be a folder that `signoff sim --out` left, because both hold `spec/BENCH/CORNER`. Name such a run with `--run-label`, and give `--corners` when it covers fewer corners than tt, ss_cold and ff_hot. `--model` adds the two model plots, and `--table` prints the least, tt and greatest value of every row of `spec/values.csv`. The script stops with a message and writes no plot when a table it needs is missing or garbled.
+
+It reads these tables, which the benches write into each run folder:
+
+| Plot | Bench and run folders | File | Columns (first line) |
+|---|---|---|---|
+| vref_temp.png | trim, CORNER and CORNER_sample_N | vref_vs_temp.txt | `# temp_c vref_v` |
+| vref_codes.png | codes, CORNER | vref_vs_code.txt | `trim_code vref`, codes 0 to 31 in order |
+| psrr.png | psrr, CORNER | psrr_vs_freq.txt | `frequency rejection` (dB) |
+| loop_gain.png | loop, CORNER | loop_vs_freq.txt | `frequency loop_db loop_phase` (dB, degrees) |
+| startup.png | startup, CORNER_ramp_10u and CORNER_ramp_10m | startup_vs_time.txt | `time vdda vref`, 1001 points |
+| noise.png | noise, CORNER | noise_vs_freq.txt | `frequency onoise_spectrum` (V/√Hz) |
+| model_gain_error.png | model, CORNER | model_chips.txt | `# chip code trimmed_error_pct gain_error_lsb` |
+| model_vref.png | model, CORNER | model_vref.txt | `# temp_c circuit_v model_v` |
+
+The columns are separated by white space, and every row must hold as many finite numbers as the first line names. The script reads the view (extracted or schematic core) from `cells.spice` in each transistor run folder and prints it under the plot.
