@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists layout extracted main vbe pytest signoff pending test datasheet clean
+.PHONY: all setup netlists layout extracted main vbe model-long pytest signoff pending test datasheet clean
 
 all: main
 
@@ -56,6 +56,19 @@ main: setup netlists extracted
 vbe:
 	signoff sim signoff/dogleg_vref.toml vbe --corner tt
 
+# model statistics on 10,000 chips and a 1 C grid at every corner, recorded in doc/runs/model_long.txt
+LONG_CORNERS := tt ss_cold ff_hot
+
+model-long: netlists extracted
+	@mkdir -p build/model_long
+	@status=0; for corner in $(LONG_CORNERS); do \
+	  echo "== model $$corner"; \
+	  DOGLEG_MODEL_CHIPS=10000 DOGLEG_MODEL_TEMP_STEP=1 signoff sim signoff/dogleg_vref.toml model --corner $$corner \
+	    --out build/model_long/$$corner > build/model_long/$$corner.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m dogleg_vref.model_record build/model_long $(LONG_CORNERS) > doc/runs/model_long.txt; \
+	cat doc/runs/model_long.txt; exit $$status
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -70,7 +83,7 @@ signoff: netlists extracted
 
 # datasheet plots in doc/ from the last signoff run of dogleg_vref
 datasheet: setup
-	$(PYTHON) -m dogleg_vref.datasheet build/signoff/dogleg_vref doc --table
+	$(PYTHON) -m dogleg_vref.datasheet build/signoff/dogleg_vref doc --table --model
 
 pending:
 	@echo "== signoff/pending"

@@ -1,5 +1,6 @@
 """Model bench: block runs, the whole circuit and the model compared"""
 
+import os
 import sys
 
 import numpy as np
@@ -9,7 +10,9 @@ from dogleg_vref import blocks, model, trim, trim_map
 from dogleg_vref.deck import Corner, command
 from dogleg_vref.measure import MeasureError, read_rawfile, read_table
 
-CHIPS = 2000
+# chip count and temperature step of the statistics; `make model-long` raises both
+CHIPS = int(os.environ.get("DOGLEG_MODEL_CHIPS", "2000"))
+TEMP_STEP = os.environ.get("DOGLEG_MODEL_TEMP_STEP")
 CHIP_SEEDS = {"npn": 11, "resistor": 12, "mirror": 13, "amplifier": 14}
 NOISE_BAND = (1.0, 1e6)
 NOISE_POINT = 1e3
@@ -127,8 +130,9 @@ def output_resistors(sigmas, inputs, count, active):
     return result
 
 
-def chips(sigmas, inputs, temps, terms, count=CHIPS):
+def chips(sigmas, inputs, temps, terms, count=None):
     """Trim each chip at 27 C by the trim bench's rule, then follow it over temperature"""
+    count = count or CHIPS
     mismatch = draws(sigmas, inputs, temps, count, terms)
     mirror_out = mismatch.pop("mirror_out", 0.0)
     core = inputs.core(temps, **mismatch)
@@ -222,27 +226,30 @@ def main():
     for temp, volts, value, difference in zip(temps, circuit, predicted, error):
         print(f"  {temp:7.2f} C  circuit {volts:.6f} V  model {value:.6f} V  {difference:+.4f} mV")
 
-    # mismatch of the blocks, and 2000 chips
+    # mismatch of the blocks, and the chips on the sweep's grid or a finer one
     sigmas = Sigmas(corner, inputs)
+    grid = np.arange(-40.0, 125.0 + float(TEMP_STEP) / 2, float(TEMP_STEP)) if TEMP_STEP else temps
+    grid_trim = int(np.flatnonzero(np.isclose(grid, model.TRIM_TEMP))[0])
     print(f"sigmas: npn area {sigmas.area * 100:.2f} %, rppd unit {sigmas.unit * 100:.3f} %, "
           f"mirror branch {sigmas.mirror(27.0) * 100:.3f} % at 27 C, "
           f"amplifier offset {sigmas.offset * 1e3:.3f} mV (mean {sigmas.offset_mean * 1e3:+.3f} mV)", flush=True)
-    codes, vref = chips(sigmas, inputs, temps, terms=set(CHIP_SEEDS))
+    codes, vref = chips(sigmas, inputs, grid, terms=set(CHIP_SEEDS))
     gain = model.worst_error_lsb(vref)
-    trimmed = (vref[:, at_trim] / model.TARGET - 1) * 100
-    tc = model.box_tc_rows(temps, vref)
+    trimmed = (vref[:, grid_trim] / model.TARGET - 1) * 100
+    tc = model.box_tc_rows(grid, vref)
+    print(f"{CHIPS} chips on {grid.size} temperatures from {grid[0]:g} to {grid[-1]:g} C")
     np.savetxt(corner.folder / "model_chips.txt", np.column_stack([np.arange(1, CHIPS + 1), codes, trimmed, gain]),
                header="chip code trimmed_error_pct gain_error_lsb", fmt="%d %d %.5f %.3f")
 
     # error shapes, term by term
-    tc_base, rows = error_shapes(sigmas, inputs, temps)
+    tc_base, rows = error_shapes(sigmas, inputs, grid)
     print(f"error shapes, one sigma each, ideal scale trim at 27 C (nominal box TC {tc_base:.2f} ppm/C):")
     for name, untrimmed, residual, change in rows:
         print(f"  {name:28s} untrimmed {untrimmed:7.3f} mV, after trim {residual:7.4f} mV, TC {change:+7.2f} ppm/C")
-    print("TC spread of 2000 chips by term (3 sigma):")
+    print(f"TC spread of {CHIPS} chips by term (3 sigma):")
     for term in CHIP_SEEDS:
-        _, alone = chips(sigmas, inputs, temps, terms={term})
-        print(f"  {term:10s} {3 * np.std(model.box_tc_rows(temps, alone), ddof=1):7.2f} ppm/C")
+        _, alone = chips(sigmas, inputs, grid, terms={term})
+        print(f"  {term:10s} {3 * np.std(model.box_tc_rows(grid, alone), ddof=1):7.2f} ppm/C")
 
     # noise
     frequencies, density, at_point, shares = noise(corner)
