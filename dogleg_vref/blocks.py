@@ -11,7 +11,9 @@ from dogleg_vref.trim_map import CODES, bits
 
 # temperature grids of the block sweeps
 TABLE_TEMPS = np.arange(-40.0, 126.0, 5.0)
-AMP_TEMPS = np.arange(-40.0, 126.0, 15.0)
+AMP_COLD = np.round(27 - 13.4 * np.arange(6), 6)
+AMP_HOT = np.round(27 + 14.0 * np.arange(8), 6)
+AMP_TEMPS = np.r_[AMP_COLD[::-1], AMP_HOT[1:]]
 MIRROR_TEMPS = np.array([-40.0, 15.0, 70.0, 125.0])
 
 # npn groups: ln(I / 1 uA) from 0.4 to 5 uA
@@ -209,22 +211,28 @@ def temperature_pwl(temps, values, digits=7):
 
 def amplifier(corner, schematic, va_at, current_at):
     """Input offset VA - VB at which MP3's copy carries the model's current"""
+    # Start at 27 C from the whole circuit's power-up, as the trim sweep does, because a
+    # plain operating point at -40 C fails at ss_cold.
     targets = current_at(AMP_TEMPS)
     lines = [f"vdda vdda 0 dc {corner.vdd}", f"bva va 0 v={temperature_pwl(AMP_TEMPS, va_at(AMP_TEMPS))}",
              f"vscale scale 0 dc {SERVO_SCALES[0]}"]
     lines += amplifier_lines(schematic, "n", temperature_pwl(AMP_TEMPS, targets))
+    lines += circuit_nodesets(corner.folder / "power_up.raw")
     control = ["set filetype=ascii"]
     for index, scale in enumerate(SERVO_SCALES):
-        control += [f"alter vscale dc = {scale}", f"dc temp {sweep_text(AMP_TEMPS)}",
-                    f"wrdata amplifier{index}.txt v(va,vb_n) i(viout_n) v(gate_n) v(casc_n)"]
-        if index == 0:
-            control.append("write amplifier_state.raw all")
-        control.append("destroy all")
+        control.append(f"alter vscale dc = {scale}")
+        for half, temps in (("cold", AMP_COLD), ("hot", AMP_HOT)):
+            control += [f"dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}",
+                        f"wrdata amplifier{index}_{half}.txt v(va,vb_n) i(viout_n) v(gate_n) v(casc_n)"]
+            if index == 0 and half == "cold":
+                control.append("write amplifier_state.raw all")
+            control.append("destroy all")
     deck(corner, "model_amplifier", "\n".join(lines), "\n".join(control))
 
     tables = []
     for index in range(len(SERVO_SCALES)):
-        table = read_table(corner.folder / f"amplifier{index}.txt", 8)
+        halves = [read_table(corner.folder / f"amplifier{index}_{half}.txt", 8) for half in ("cold", "hot")]
+        table = np.vstack([halves[0][::-1], halves[1][1:]])
         if table.shape[0] != AMP_TEMPS.size or not np.allclose(table[:, 0], AMP_TEMPS):
             raise MeasureError("amplifier sweep has the wrong temperatures")
         tables.append(table)
@@ -234,6 +242,21 @@ def amplifier(corner, schematic, va_at, current_at):
     slopes = (high - low) / (second - first)
     offsets = at_target(first, low, targets, slopes)
     return offsets, tables[0][:, 5], tables[0][:, 7], slopes
+
+
+def circuit_nodesets(raw):
+    """Nodesets for the amplifier run from the whole circuit's nets"""
+    lines = []
+    for node, value in read_operating_point(raw).items():
+        if "#" in node:
+            continue
+        if node in ("xdut.gate", "xdut.casc", "xdut.tail", "xdut.d1", "xdut.d2", "xdut.vb"):
+            lines.append(f".nodeset v({node[len('xdut.'):]}_n)={value:.9g}")
+        elif node.startswith("xdut.xamp."):
+            lines.append(f".nodeset v(xamp_n.{node[len('xdut.xamp.'):]})={value:.9g}")
+    if len(lines) < 6:
+        raise MeasureError(f"{raw} lacks the amplifier's nets")
+    return lines
 
 
 def at_target(offset, current, target, slope):
@@ -331,9 +354,8 @@ def amplifier_offsets(corner, schematic, va, target, slope):
     lines = [f"vdda vdda 0 dc {corner.vdd}", f"va va 0 dc {va:.7f}", f"vscale scale 0 dc {SERVO_SCALES[0]}"]
     lines += amplifier_lines(schematic, "n", f"{target:.6g}")
 
-    # start from the nominal amplifier's nets, leaving out strings and device nodes
-    nearest = int(np.argmin(np.abs(AMP_TEMPS - 27)))
-    nominal = read_operating_point(corner.folder / "amplifier_state.raw", nearest)
+    # start from the nominal amplifier's nets at 27 C, leaving out strings and device nodes
+    nominal = read_operating_point(corner.folder / "amplifier_state.raw", 0)
     lines += [f".nodeset v({node})={value:.9g}" for node, value in nominal.items()
               if not any(mark in node for mark in "#[") and not node.startswith(("n.", "q."))
               and node not in ("vdda", "va", "scale")]
