@@ -29,7 +29,7 @@ A PTAT current, ΔVBE/R0, and a CTAT current, VBE/R1, from a 1:8 npn13G2 pair ar
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), tells you how to trim, load and simulate the reference in your circuit, and gives the electrical characteristics with their plots.
 
-Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make test`, in a fresh clone). The core is simulated from its extracted layout (the drawn `vref_core`, with its wiring capacitance), and the amplifier, the start-up and the trim resistor from their schematics, with estimated loads on the nets between the blocks. signoff's table calls this mix "the schematic", because not every cell is drawn. The model is not built yet. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
+Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make test`, in a fresh clone). The core is simulated from its extracted layout (the drawn `vref_core`, with its wiring capacitance), and the amplifier, the start-up and the trim resistor from their schematics, with estimated loads on the nets between the blocks. signoff's table calls this mix "the schematic", because not every cell is drawn. The two model rows come from the model bench in the same run, which compares the Python model with these transistor runs. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
 
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Where |
 |---|---|---|---|
@@ -49,7 +49,8 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make
 | VREF error before trim, mean ± 3 sigma of 20 samples | quoted | -4.3 to +5.1 % | all three |
 | Trim step, all 32 codes | 0.62 to 0.66 % | 0.639 to 0.657 % | ss_cold |
 | Largest hv device voltage, settled | 3.0 V or less | 2.90 V | ff_hot |
-| Model against transistors | 1 mV or less | not built yet | |
+| Model against transistors, -40 to 125 °C, trimmed code | 1 mV or less | 0.153 mV (model bench) | ss_cold |
+| VREF at 27 °C after trim, 2000 model chips | within ±1 % | +0.35 % (model) | ff_hot |
 
 The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Both planted faults are caught: `startup_sense_grounded` by function_typ and `npn_ties_missing` by lu_b_violations.
 
@@ -74,6 +75,58 @@ The CPU time of each bench at the typical corner, from `/usr/bin/time signoff si
 | trim_ratio | 1 | 4 | 3 |
 | vbe | 1 | 1 | 1 |
 | core (`signoff/vref_core.toml`) | 1 | 4 | 3 |
+
+## The model
+
+`dogleg_vref/model.py` builds VREF(T) of the core from block runs at the same corner, and the model bench (`python3 -m dogleg_vref.model_bench`, bench `model` of `signoff/dogleg_vref.toml`) runs those blocks, the whole circuit and the model in one command. The core's operating point is solved at each temperature from the current balance of the two branches, with VA = VBE1(IQ1), VB = VA - Vos and VB = VBE2(IQ2) + IQ2·R0, and VREF is the current-mode sum
+
+VREF = (1 + δ3)·(R_out/R1B)·(VBE1 - Vos + (R1B/R0)·(ΔVBE - Vos)),
+
+where ΔVBE = VBE1 - VBE2 at the solved currents and δ3 is MP3's mismatch against MP2. The inputs come from these block runs, each written by `dogleg_vref/blocks.py`:
+
+| Block run | Gives |
+|---|---|
+| the Q1 group (8 npn13G2) and the Q2 group (64), each at 26 currents from 0.4 to 5 µA, -40 to 125 °C | VBE1 and VBE2 against current and temperature, fitted in ln(I) |
+| R1A, R1B and R0 strings of the unit U at their core voltages, and vref_trim at every code | R1A(T), R1B(T), R0(T), and R_out at 32 codes and over temperature at the chosen code |
+| vref_amp with the core's input pair and a copy of the MP3 branch, VB servoed to hold the model's current | the systematic offset Vos(T), VA - VB |
+| one mismatch run of 64 single npn devices, 200 rppd units and 32 mirror branches, and 16 mismatch runs of the amplifier | sigma of the npn area, of one rppd unit, of a mirror branch (over temperature) and of the offset |
+| `.noise` of the whole circuit at the trimmed code, 27 °C | the output density and each block's share |
+
+The bench takes the trim code by the trim bench's own rule, sweeps the whole circuit from -40 to 125 °C at that code, and prints the largest difference from the model as max_error_mv (design review R6). The unit counts of R1A, R1B, R0 and the npn groups are read from the core's schematic netlist, and the block runs use the kit's models of the corner.
+
+| Corner | Code | Model against circuit | Model box TC | Circuit box TC (trim bench) |
+|---|---|---|---|---|
+| tt | 17 | 0.085 mV | 9.9 ppm/°C | 9.6 ppm/°C |
+| ss_cold | 18 | 0.153 mV | 25.6 ppm/°C | 24.0 ppm/°C |
+| ff_hot | 17 | 0.050 mV | 9.1 ppm/°C | 9.5 ppm/°C |
+
+The model then trims 2000 chips at each corner by the same rule (VREF at code 16, the code map, the nearer neighbour), with the npn areas, rppd units, mirror branches and offsets drawn from the measured sigmas (8.8 % per npn, 0.90 % per unit, 0.12 % per mirror branch and 1.43 mV of offset at tt), each source with a fixed seed. Each chip's worst error over temperature is its 12-bit gain error at full scale (1 % is 40.96 LSB).
+
+| Corner | Gain error, mean | 3 sigma | Worst | Trimmed at 27 °C, worst | Box TC, mean / 3 sigma / worst |
+|---|---|---|---|---|---|
+| tt | -4.8 LSB | 47.5 LSB | -45.1 LSB | +0.35 % | 23.2 / 44.6 / 95.6 ppm/°C |
+| ss_cold | -3.7 LSB | 55.9 LSB | -42.4 LSB | +0.35 % | 30.9 / 57.0 / 112.9 ppm/°C |
+| ff_hot | -7.0 LSB | 46.2 LSB | -51.2 LSB | +0.35 % | 23.0 / 45.5 / 94.2 ppm/°C |
+
+The transistor row tc_mismatch (20 samples each, last CI run) gives a mean of 30.4, 34.6 and 30.7 ppm/°C and 3 sigma of 58.4, 58.4 and 69.0 ppm/°C at tt, ss_cold and ff_hot. The model's mean is 24, 11 and 25 % lower, and its 3 sigma 24, 2 and 34 % lower, at tt, ss_cold and ff_hot. Its npn sigma (8.8 % from 64 devices of one seed) is below the 10 % that the kit's mismatch model states, which accounts for about half of that gap. Some of the 2000 chips exceed 100 ppm/°C (the worst is 112.9 ppm/°C at ss_cold) where the 20 transistor samples did not.
+
+The scale trim removes a constant-shaped error almost entirely and a PTAT-shaped one only in part. At tt, one sigma of each term gives, before and after an ideal scale trim at 27 °C:
+
+| Term, one sigma | Error before trim | Largest error left after trim | TC spread of 2000 chips, 3 sigma |
+|---|---|---|---|
+| amplifier offset, 1.43 mV (constant) | 8.0 mV | 0.019 mV | 0.5 ppm/°C |
+| npn area ratio, Q1 group (PTAT) | 5.7 mV | 1.49 mV | 44.5 ppm/°C |
+| mirror, MP1 against MP2 | 0.63 mV | 0.055 mV | 4.1 ppm/°C (all three branches) |
+| mirror, MP3 against MP2 | 1.10 mV | 0.096 mV | |
+| R1/R0 | 0.57 mV | 0.15 mV | 4.2 ppm/°C (all units) |
+
+The offset gain is 5.6 (8.0 mV for 1.43 mV), and the trim leaves 0.2 % of the offset's error. The npn area ratio sets the TC under mismatch at every corner, and the mirror, degenerated by Rs, is a tenth of it.
+
+The model's output density at 1 kHz is 0.758 µV/√Hz at tt and code 17, against 0.763 µV/√Hz from the noise bench at code 16 (R_out is 0.65 % smaller at code 17). The amplifier gives 51 % of the noise power at 1 kHz and the core 48 %. Integrated from 1 Hz to 1 MHz, the range of the `.noise` run (the specification gives no band for the ADC), the noise is 239 µV rms, which is 1.6 LSB rms at 12 bits, and 65 % of it comes from the core. The model's noise is at 27 °C at every corner, so only the tt figure compares with the noise bench, which runs at each corner's temperature.
+
+These figures come from `signoff sim signoff/dogleg_vref.toml model --corner CORNER` on the extracted core, and the model bench runs in CI at every corner. `make model-long` repeats it with 10,000 chips on a 1 °C grid and writes `doc/runs/model_long.txt`.
+
+The planted fault `trim_segment_short` draws the 16-unit trim segment with 8 units. The whole circuit at the nominal corners still trims correctly, because its codes stay at 16 and above, but a chip that the trim rule sends below code 16 ends about 5 % low, and the row model_trimmed fails (worst chip -5.09 % at tt).
 
 ## The drawn core
 
@@ -112,7 +165,7 @@ The leaf schematics in `xschem/` are drawn xschem schematics, and they are the s
 | layout/ | the Magic Tcl script of vref_core, the EXTBlock and netlist steps, the two rule scripts and the layout picture |
 | spice/ | dogleg_vref.spice, the top level |
 | benches/ | ngspice decks of the benches |
-| dogleg_vref/ | Python: measurement, the trim search, the device-voltage check, the datasheet plots |
+| dogleg_vref/ | Python: measurement, the trim search, the device-voltage check, the model and its block runs, the datasheet plots |
 | signoff/ | the two configurations, the locked limits and the pending list |
 | tests/ | pytest, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its plots, design review, design notes, recorded runs |
