@@ -31,7 +31,6 @@ class Blocks:
 
     def __init__(self, corner, code):
         self.schematic = blocks.Schematic(corner.root / "build" / "xschem" / "vref_core.spice")
-        self.code = code
 
         # npn groups
         devices1, devices2, volts1, volts2 = blocks.npn_groups(corner, self.schematic)

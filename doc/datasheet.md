@@ -55,10 +55,12 @@ Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -
 | Trim step between neighbouring codes, all 32 codes | 0.639 | | 0.657 | % | 0.62 to 0.66 | schematic, CI |
 | Amplifier offset before trim, mean ± 3 sigma of 20 samples | -2.8 | | +3.0 | mV | quoted | schematic, CI |
 | VREF error before trim, mean ± 3 sigma of 20 samples | -4.3 | | +5.1 | % | quoted | schematic, CI |
-| Model against transistors, -40 to 125 °C | | | | mV | 1 or less | model, the model bench is not yet run |
-| Gain error after trim, worst over -40 to 125 °C, 2000 chips | | | | LSB | | model, the model bench is not yet run |
+| Model against transistors, -40 to 125 °C, at the trimmed code | 0.050 | 0.085 | 0.188 | mV | 1 or less | model and schematic, model bench |
+| VREF error from 0.600 V at 27 °C after trim, 2000 chips per corner | -0.35 | | +0.35 | % | ±1 | model, model bench |
+| Gain error, each chip's worst over -40 to 125 °C, mean ± 3 sigma of 2000 chips | -59.6 | -4.8 | +52.2 | LSB | | model, model bench |
+| Output noise from 1 Hz to 1 MHz, 27 °C | 231 | 239 | 248 | µV rms | | model, model bench |
 
-In the Source column, "schematic" is what signoff's table calls the transistor runs. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) and its bench, which are not yet built. The two model rows will be filled from that bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
+In the Source column, "schematic" is what signoff's table calls the transistor runs. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) (`dogleg_vref/model.py`), built from block runs at each corner by the model bench, `signoff sim signoff/dogleg_vref.toml model --corner CORNER`, which CI runs as bench `model`. The model's agreement compares it with a sweep of the whole transistor circuit in the same bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
 
 ## Trimming
 
@@ -112,10 +114,25 @@ Output noise density at vref, code 16. Flicker noise sets the density below abou
 
 ## Gain error of the ADC
 
-The model bench will evaluate 2000 chips, each trimmed by the rule above, and give each chip's worst gain error over temperature in 12-bit LSB at full scale. It will also compare the model with the transistor runs at the code that the transistor run chose. The model bench is not yet run, so these two plots are not yet made:
+The reference sets the ADC's gain, so its error at full scale is its relative error. One percent of VREF is 40.96 LSB at 12 bits. The trim at 27 °C leaves at most half a step (about 0.35 %, 14 LSB), and the drift over temperature adds to it. The Python model of the reference trims 2000 chips at each corner by the rule above, with mismatch drawn from block mismatch runs of the npn devices, the rppd units, the mirror branches and the amplifier, and takes each chip's worst error over -40 to 125 °C.
 
-- `doc/model_gain_error.png`, a histogram of the gain error at each corner;
-- `doc/model_vref.png`, the model's VREF(T) against the transistor runs, with their difference in mV against the 1 mV limit.
+| Corner | Mean | 3 sigma | Worst chip |
+|---|---|---|---|
+| tt | -4.8 LSB | 47.5 LSB | -45.1 LSB |
+| ss_cold | -3.7 LSB | 55.9 LSB | -42.1 LSB |
+| ff_hot | -7.0 LSB | 46.2 LSB | -51.2 LSB |
+
+Budget about 50 LSB (1.2 %) of gain error for the reference over temperature, or calibrate the ADC's gain at your operating temperature. Most of the drift comes from the area mismatch of the npn devices, whose error is PTAT in shape, so a trim at one temperature removes it only at that temperature. The amplifier's offset is constant in shape, and the trim removes nearly all of it (8.0 mV of VREF before trim for one sigma, 0.02 mV after).
+
+![Gain error of 2000 model chips](model_gain_error.png)
+
+Each chip's worst gain error over temperature, at each corner. Source: model. Run: the model bench in `signoff run signoff/dogleg_vref.toml`.
+
+![Model against the transistor circuit](model_vref.png)
+
+VREF(T) of the transistor circuit at the code that its trim chose, against the model at the same code, with their difference. The model stays within 0.19 mV of the circuit at every corner, against a limit of 1 mV. Source: model and schematic. Run: the model bench in `signoff run signoff/dogleg_vref.toml`.
+
+The output noise integrated from 1 Hz to 1 MHz at 27 °C is 231 to 248 µV rms (1.6 to 1.7 LSB rms). At tt, 68 % of the noise power lies between 100 kHz and 1 MHz and 7 % below 1 kHz. The specification gives no band for the ADC, so this range is that of the `.noise` run. Filter VREF or sample it with a narrower bandwidth if your ADC needs less.
 
 ## Simulating it in your circuit
 
