@@ -49,7 +49,7 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make
 | Largest hv device voltage, settled | 3.0 V or less | 2.90 V | ff_hot |
 | Model against transistors | 1 mV or less | not built yet | |
 
-The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Both planted faults are caught: `startup_sense_grounded` by function_typ and `npn_ties_missing` by lu_b_violations.
+The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². The planted faults are caught: `startup_sense_grounded` by function_typ, `npn_ties_missing` by lu_b_violations and `startup_injector_off` by startup_mismatch. The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed: with MINJ's gate on vdda (`startup_injector_off`), 13 of 20 samples stay dead at ss_cold with the 10 ms ramp. The 40 runs of that check take about 70 CPU minutes, so it runs only with `signoff run --release`. A weaker injector cannot fail startup_settle, so no such fault is planted (`doc/runs/faults_startup.txt`).
 
 `make test` in a fresh clone took 33 min 47 s of wall time and 253 min of CPU on 8 cores (`time bash .ci/run` with an empty HOME), nearly all of it in `signoff run signoff/dogleg_vref.toml`.
 
