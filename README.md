@@ -52,7 +52,9 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make
 | Model against transistors, -40 to 125 °C, trimmed code | 1 mV or less | 0.188 mV (model bench) | ss_cold, 125 °C |
 | VREF at 27 °C after trim, 2000 model chips | within ±1 % | +0.35 % (model) | tt |
 
-The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². The planted faults are caught: `startup_sense_grounded` by function_typ, `npn_ties_missing` by lu_b_violations and `startup_injector_off` by startup_mismatch. The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed: with MINJ's gate on vdda (`startup_injector_off`), 13 of 20 samples stay dead at ss_cold with the 10 ms ramp. The 40 runs of that check take about 70 CPU minutes, so it runs only with `signoff run --release`. A weaker injector cannot fail startup_settle, so no such fault is planted (`doc/runs/faults_startup.txt`).
+The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Its planted fault `npn_ties_missing` is caught by lu_b_violations.
+
+The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed, and both faults show it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stay dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`).
 
 `make test` in a fresh clone took 33 min 47 s of wall time and 253 min of CPU on 8 cores (`time bash .ci/run` with an empty HOME), nearly all of it in `signoff run signoff/dogleg_vref.toml`.
 
@@ -124,7 +126,7 @@ The offset gain is 5.6 (8.0 mV for 1.43 mV), and the trim leaves 0.2 % of the of
 
 The model's output density at 1 kHz is 0.758 µV/√Hz at tt and code 17, against 0.763 µV/√Hz from the noise bench at code 16 (R_out is 0.65 % smaller at code 17). The amplifier gives 51 % of the noise power at 1 kHz and the core 48 %. Integrated from 1 Hz to 1 MHz, the range of the `.noise` run (the specification gives no band for the ADC), the noise is 239 µV rms, which is 1.6 LSB rms at 12 bits. Of that noise power, 65 % comes from the core, and 68 % lies between 100 kHz and 1 MHz. The model's noise is at 27 °C at every corner, so only the tt figure compares with the noise bench, which runs at each corner's temperature.
 
-These figures come from `signoff sim signoff/dogleg_vref.toml model --corner CORNER` on the extracted core, and the model bench runs in CI at every corner. `make model-long` repeats it with 10,000 chips on a 1 °C grid and writes `doc/runs/model_long.txt`.
+These figures come from `signoff sim signoff/dogleg_vref.toml model --corner CORNER` on the extracted core, and the model bench runs in CI at every corner. `make model-long` repeats it with 10,000 chips on a 1 °C grid and writes `doc/runs/model_long.txt`. Its last run gave, at tt, ss_cold and ff_hot, a gain error of -5.3, -3.4 and -7.0 LSB mean, 47.9, 57.1 and 46.7 LSB at 3 sigma and 54.6, 55.8 and -51.8 LSB worst, a box TC of 23.9, 31.5 and 23.5 ppm/°C mean, 46.2, 59.7 and 45.8 at 3 sigma and 117.1, 134.5 and 105.9 worst, and a trimmed error at 27 °C of +0.36, -0.36 and +0.36 % worst, so the mean and 3 sigma of the 2000-chip runs hold to within 1.2 LSB, and the worst chip, in gain error and in TC, grows with the number of chips.
 
 The planted fault `trim_segment_short` draws the 16-unit trim segment with 8 units. The whole circuit at the nominal corners still trims correctly, because its codes stay at 16 and above, but a chip that the trim rule sends below code 16 ends about 5 % low, and the row model_trimmed fails (worst chip -5.09 % at tt).
 
