@@ -80,7 +80,7 @@ The check of the neighbour covers the small spread of the steps, which the map d
 
 ![VREF at every trim code](vref_codes.png)
 
-VREF at every code at each corner's supply and temperature (codes bench, operating points from a settled power-up), with the step between neighbouring codes against the 0.62 to 0.66 % limits. Source: schematic. Run: `signoff sim signoff/dogleg_vref.toml codes --corner tt,ss_cold,ff_hot`.
+VREF at every code at each corner's supply and temperature (codes bench, operating points from a settled power-up), with the step between neighbouring codes against the 0.62 to 0.66 % limits. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 After trim, VREF over temperature stays within the box TC of the table. The curvature is the usual bandgap bow, and the mismatch samples add a tilt that the single-temperature trim does not remove.
 
@@ -96,21 +96,21 @@ Note that on a fast ramp VREF overshoots before it settles. At tt with a 10 µs 
 
 ![Start-up after a 10 µs and a 10 ms supply ramp](startup.png)
 
-vdda and VREF after supply ramps of 10 µs and 10 ms at tt, code 16. The dotted line is where the bench reads VREF, 100 µs after vdda reaches 2.5 V. Source: schematic. Run: `signoff sim signoff/dogleg_vref.toml startup --corner tt --samples 0 --at ramp=10u,10m`.
+vdda and VREF after supply ramps of 10 µs and 10 ms at each corner's supply and temperature, code 16. The dotted lines are where the bench reads VREF, 100 µs after vdda reaches 2.5 V. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ## Supply rejection, loop and noise
 
 ![PSRR against frequency](psrr.png)
 
-PSRR from vdda to vref at code 16, with 0.5 pF and 2 pF on vref. The rejection is 3 dB below its DC value at 80 to 250 Hz, falls by about 20 dB per decade above that, and has its minimum, 5.6 to 6.7 dB, at 500 to 630 kHz, close to the loop's unity-gain frequency. Filter vdda if your buffer needs more rejection there. Source: schematic. Run: `signoff sim signoff/dogleg_vref.toml psrr loop noise --corner tt,ss_cold,ff_hot`.
+PSRR from vdda to vref at code 16, with 0.5 pF and 2 pF on vref. The rejection is 3 dB below its DC value at 80 to 250 Hz, falls by about 20 dB per decade above that, and has its minimum, 5.6 to 6.7 dB, at 500 to 630 kHz, close to the loop's unity-gain frequency. Filter vdda if your buffer needs more rejection there. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ![Loop gain and phase](loop_gain.png)
 
-Loop gain and phase, from Tian's method at the break between the amplifier's gate output and the core's gate port, with 0.5 pF and 2 pF on vref. The dot on each phase curve marks the unity-gain frequency. Source: schematic. Run: the same as for the PSRR plot.
+Loop gain and phase, from Tian's method at the break between the amplifier's gate output and the core's gate port, with 0.5 pF and 2 pF on vref. The dot on each phase curve marks the unity-gain frequency. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ![Output noise density](noise.png)
 
-Output noise density at vref, code 16. Flicker noise sets the density below about 1 kHz (24 to 34 µV/√Hz at 1 Hz). Above it the density flattens at 0.31 to 0.42 µV/√Hz (100 kHz) and falls above a few hundred kilohertz. Source: schematic. Run: the same as for the PSRR plot.
+Output noise density at vref, code 16. Flicker noise sets the density below about 1 kHz (24 to 34 µV/√Hz at 1 Hz). Above it the density flattens at 0.31 to 0.42 µV/√Hz (100 kHz) and falls above a few hundred kilohertz. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ## Gain error of the ADC
 
@@ -126,11 +126,11 @@ Budget about 50 LSB (1.2 %) of gain error for the reference over temperature, or
 
 ![Gain error of 2000 model chips](model_gain_error.png)
 
-Each chip's worst gain error over temperature, at each corner. Source: model. Run: the model bench in `signoff run signoff/dogleg_vref.toml`.
+Each chip's worst gain error over temperature, at each corner. Source: model. Run: bench model of `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ![Model against the transistor circuit](model_vref.png)
 
-VREF(T) of the transistor circuit at the code that its trim chose, against the model at the same code, with their difference. The model stays within 0.19 mV of the circuit at every corner, against a limit of 1 mV. Source: model and schematic. Run: the model bench in `signoff run signoff/dogleg_vref.toml`.
+VREF(T) of the transistor circuit at the code that its trim chose, against the model at the same code, with their difference. The model stays within 0.19 mV of the circuit at every corner, against a limit of 1 mV. Source: model and schematic. Run: bench model of `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 The output noise integrated from 1 Hz to 1 MHz at 27 °C is 231 to 248 µV rms (1.6 to 1.7 LSB rms). At tt, 68 % of the noise power lies between 100 kHz and 1 MHz and 7 % below 1 kHz. The specification gives no band for the ADC, so this range is that of the `.noise` run. Filter VREF or sample it with a narrower bandwidth if your ADC needs less.
 
