@@ -54,7 +54,7 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make
 
 The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Its planted fault `npn_ties_missing` is caught by lu_b_violations.
 
-The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed, and both faults show it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stay dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`).
+The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed, and both faults show it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stay dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time.
 
 `make test` in a fresh clone took 33 min 47 s of wall time and 253 min of CPU on 8 cores (`time bash .ci/run` with an empty HOME), nearly all of it in `signoff run signoff/dogleg_vref.toml`.
 
