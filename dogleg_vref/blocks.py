@@ -126,6 +126,14 @@ def npn_groups(corner, schematic):
     return q1, q2, *grid(table, LOG_CURRENTS, TABLE_TEMPS, [1, 3])
 
 
+def temperature_table(path, columns, temps, what):
+    """A wrdata table of a temperature sweep, checked against the temperatures asked for"""
+    table = read_table(path, columns)
+    if table.shape[0] != temps.size or not np.allclose(table[:, 0], temps):
+        raise MeasureError(f"{what} sweep has the wrong temperatures")
+    return table
+
+
 def grid(table, inner, outer, columns):
     """Reshape a nested sweep's wrdata table to (outer, inner) per column"""
     if table.shape[0] != inner.size * outer.size:
@@ -155,6 +163,11 @@ def trim_drive(codes_level):
     return lines
 
 
+def code_alters(corner, code):
+    """alter lines that set the trim gates to a code"""
+    return [f"alter vgate{bit} dc = {corner.dvdd * level:.6g}" for bit, level in zip(range(4, -1, -1), bits(code))]
+
+
 def resistors(corner, schematic, code):
     """R1A, R1B and R0 against temperature, and R_out at every code"""
     lines = [f"vr1a r1a_top 0 dc {NODE_A}", f"vr1b r1b_top 0 dc {NODE_A}",
@@ -169,17 +182,13 @@ def resistors(corner, schematic, code):
     # every code at 27 C, then the chosen code over temperature
     control = ["save i(vr1a) i(vr1b) i(vr0) i(vout)", "option temp=27"]
     for each in range(CODES):
-        for bit, level in zip(range(4, -1, -1), bits(each)):
-            control.append(f"alter vgate{bit} dc = {corner.dvdd * level:.6g}")
+        control += code_alters(corner, each)
         control += ["op", f"let rout = {NODE_OUT}/(-i(vout))", f'echo "rout_code{each} = $&rout"', "destroy all"]
-    for bit, level in zip(range(4, -1, -1), bits(code)):
-        control.append(f"alter vgate{bit} dc = {corner.dvdd * level:.6g}")
+    control += code_alters(corner, code)
     control += [f"dc temp {sweep_text(TABLE_TEMPS)}", "wrdata resistors.txt i(vr1a) i(vr1b) i(vr0) i(vout)"]
     figures = deck(corner, "model_resistors", "\n".join(lines), "\n".join(control))
 
-    table = read_table(corner.folder / "resistors.txt", 8)
-    if table.shape[0] != TABLE_TEMPS.size or not np.allclose(table[:, 0], TABLE_TEMPS):
-        raise MeasureError("resistor sweep has the wrong temperatures")
+    table = temperature_table(corner.folder / "resistors.txt", 8, TABLE_TEMPS, "resistor")
     currents = -table[:, [1, 3, 5, 7]]
     if np.any(currents <= 0):
         raise MeasureError("a resistor string carries no current")
@@ -222,7 +231,7 @@ def amplifier(corner, schematic, va_at, current_at):
     for index, scale in enumerate(SERVO_SCALES):
         control.append(f"alter vscale dc = {scale}")
         for half, temps in (("cold", AMP_COLD), ("hot", AMP_HOT)):
-            control += [f"dc temp {temps[0]:g} {temps[-1]:g} {temps[1] - temps[0]:g}",
+            control += [f"dc temp {sweep_text(temps)}",
                         f"wrdata amplifier{index}_{half}.txt v(va,vb_n) i(viout_n) v(gate_n) v(casc_n)"]
             if index == 0 and half == "cold":
                 control.append("write amplifier_state.raw all")
@@ -231,11 +240,9 @@ def amplifier(corner, schematic, va_at, current_at):
 
     tables = []
     for index in range(len(SERVO_SCALES)):
-        halves = [read_table(corner.folder / f"amplifier{index}_{half}.txt", 8) for half in ("cold", "hot")]
-        table = np.vstack([halves[0][::-1], halves[1][1:]])
-        if table.shape[0] != AMP_TEMPS.size or not np.allclose(table[:, 0], AMP_TEMPS):
-            raise MeasureError("amplifier sweep has the wrong temperatures")
-        tables.append(table)
+        halves = [temperature_table(corner.folder / f"amplifier{index}_{half}.txt", 8, temps, "amplifier")
+                  for half, temps in (("cold", AMP_COLD), ("hot", AMP_HOT))]
+        tables.append(np.vstack([halves[0][::-1], halves[1][1:]]))
     (first, second), (low, high) = [table[:, 1] for table in tables], [table[:, 3] for table in tables]
     if np.any(high <= low) or np.any(second <= first):
         raise MeasureError("amplifier output does not rise with its input")
@@ -314,7 +321,6 @@ def mismatch(corner, schematic, device_current, va, gate, casc, target, slope):
         lines += [line.replace(" vssa", " 0").replace(f" va_m{index} ", f" drain{index} ") for line in renamed]
         lines.append(f"vdrain{index} drain{index} 0 dc {NODE_A}")
 
-
     drains = " ".join(f"i(vdrain{index})" for index in range(1, MIRRORS + 1))
     control = "\n".join([
         "option temp=27",
@@ -323,7 +329,7 @@ def mismatch(corner, schematic, device_current, va, gate, casc, target, slope):
         "write mismatch_op.raw all",
         "destroy all",
         f"save {drains}",
-        f"dc temp {MIRROR_TEMPS[0]:g} {MIRROR_TEMPS[-1]:g} {MIRROR_TEMPS[1] - MIRROR_TEMPS[0]:g}",
+        f"dc temp {sweep_text(MIRROR_TEMPS)}",
         f"wrdata mirrors.txt {drains}",
     ])
     header = mismatch_header(corner, SEED)
@@ -339,9 +345,7 @@ def mismatch(corner, schematic, device_current, va, gate, casc, target, slope):
         raise MeasureError(f"mismatch run has no vector {error}") from error
 
     # mirror currents against temperature
-    table = read_table(corner.folder / "mirrors.txt", 2 * MIRRORS)
-    if table.shape[0] != MIRROR_TEMPS.size or not np.allclose(table[:, 0], MIRROR_TEMPS):
-        raise MeasureError("mirror sweep has the wrong temperatures")
+    table = temperature_table(corner.folder / "mirrors.txt", 2 * MIRRORS, MIRROR_TEMPS, "mirror")
     return {"vbe": vbe, "units": -np.diff(nodes), "mirrors": table[:, 1::2].T,
             "offsets": amplifier_offsets(corner, schematic, va, target, slope)}
 

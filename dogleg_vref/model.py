@@ -67,11 +67,7 @@ class Junction:
 
     def emission(self, temps, current):
         """Slope dVBE/dln(I) over the thermal voltage"""
-        coefficients = self.on_grid(temps)
-        x = np.log(current / FIT_REFERENCE)
-        slope = sum(power * coefficients[..., FIT_ORDER - power] * x ** (power - 1)
-                    for power in range(1, FIT_ORDER + 1))
-        return slope / thermal_voltage(temps)
+        return junction_slope(self.on_grid(temps), current) * current / thermal_voltage(temps)
 
 
 def junction_voltage(coefficients, current, area=1.0):
