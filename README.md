@@ -56,7 +56,7 @@ The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes D
 
 The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed, and both faults show it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stay dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time.
 
-`make test` in a fresh clone took 40 min 44 s of wall time and 286 min of CPU on 8 cores (`time bash .ci/run` with an empty HOME), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 2216 s for its rows and 201 s for its two faults that CI plants. Its figures and the tables behind the datasheet's plots are the same as those of the release run above.
+`make test` in a fresh clone took 35 min 7 s of wall time and 246 min of CPU on 8 cores (`time bash .ci/run` with an empty HOME), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 1872 s for its rows and 210 s for its two faults that CI plants. The run before it, on the same circuits, took 40 min 44 s and 286 CPU minutes. Its figures and the tables behind the datasheet's plots are the same as those of the release run above.
 
 The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`, on the schematic view), and the review of the plan in `doc/design_review.rst`.
 
