@@ -14,22 +14,12 @@ rbit2 bit2 trim2 1k
 rbit1 bit1 trim1 1k
 rbit0 bit0 trim0 1k
 
-* cells wired as in dogleg_vref, gate split at the probe
-xcore vdda 0 gate_core casc va vb tail d1 d2 vref vref_core
-xamp vdda 0 gate_amp casc tail d1 d2 vref_amp
-xstart vdda 0 va vref_startup
-xtrim vref 0 trim4 trim3 trim2 trim1 trim0 vref_trim
+* The top level with its gate net split at the probe: python3 -m dogleg_vref.settled --split-gate
+* replaces this line with dogleg_vref_loop, derived from spice/dogleg_vref.spice, whose gate_amp
+* is the amplifier's gate output and whose gate_core is the rest of the net with its wire load.
+.include spice/dogleg_vref.spice
 
-* Copy of the wire loads in spice/dogleg_vref.spice; change both together.
-* The gate load sits on the core side of the probe.
-cwire_gate gate_core 0 60f
-cwire_casc casc 0 30f
-cwire_va va 0 25f
-cwire_vb vb 0 25f
-cwire_tail tail 0 15f
-cwire_d1 d1 0 15f
-cwire_d2 d2 0 15f
-cwire_vref vref 0 20f
+xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 gate_core gate_amp dogleg_vref_loop
 
 * Tian probe, zero at DC
 vprobe gate_core gate_amp dc 0 ac 1
@@ -41,14 +31,14 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 option reltol=1e-4 method=gear
-save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xstart.xmins.nsg13_hv_pmos[ids] @n.xamp.xmpt.nsg13_hv_pmos[ids]
+save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 
 * check the operating point
 op
 set op_plot = $curplot
 let vref_op = v(vref)
-let inject_op = @n.xstart.xmins.nsg13_hv_pmos[ids]
-let branch_op = @n.xamp.xmpt.nsg13_hv_pmos[ids]
+let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+let branch_op = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
@@ -77,10 +67,10 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
 
   * Each AC run solves its own operating point, so check that both are the same.
   let branch_op = {$op_plot}.branch_op
-  let branch_voltage = real({$voltage_plot}.@n.xamp.xmpt.nsg13_hv_pmos[ids][0])
-  let branch_current = real(@n.xamp.xmpt.nsg13_hv_pmos[ids][0])
-  let inject_voltage = real({$voltage_plot}.@n.xstart.xmins.nsg13_hv_pmos[ids][0])
-  let inject_current = real(@n.xstart.xmins.nsg13_hv_pmos[ids][0])
+  let branch_voltage = real({$voltage_plot}.@n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0])
+  let branch_current = real(@n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0])
+  let inject_voltage = real({$voltage_plot}.@n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0])
+  let inject_current = real(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0])
   let branch_error = abs(branch_voltage/branch_op - 1) + abs(branch_current/branch_op - 1)
   let inject_ac = abs(inject_voltage) + abs(inject_current)
 
