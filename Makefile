@@ -89,7 +89,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# signoff/pending is printed whatever the verdict, and a failed signoff run still fails the target
+test: pytest
+	@status=0; \
+	$(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
