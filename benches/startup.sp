@@ -2,7 +2,7 @@
 
 .include spice/dogleg_vref.spice
 
-* timing from the ramp that signoff sets
+* timing from the ramp that signoff sets: settling is read from 100 us after vdda crosses 2.5 V
 .csparam t_settle={ramp*2.5/vdd+100u}
 .csparam t_end={ramp+300u}
 * Longer steps stall the solver while the start-up switches: at ramp/100, 4.7 us into a 10 us
@@ -36,17 +36,35 @@ option reltol=1e-4 method=gear
 save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 tran $&step_max $&t_end uic
 
-* settling 100 us after vdda crosses 2.5 V
+* state at the end of the run
 meas tran t_cross when v(vdda)=2.5 rise=1
-meas tran vref_settle find v(vref) at=$&t_settle
 meas tran vref_final find v(vref) at=$&t_end
 meas tran inject_final find @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] at=$&t_end
 
 * print only from a settled, released circuit
 if (vref_final > 0.54) & (vref_final < 0.66) & (abs(inject_final) < 10n) & (t_cross < t_settle)
-  let settle_error_pct = abs(vref_settle/vref_final - 1)*100
+
+  * largest error from 100 us after vdda crosses 2.5 V to the end, t_settle itself included
+  let vref_error = abs(v(vref)/vref_final - 1)
+  meas tran error_at_settle find vref_error at=$&t_settle
+  meas tran error_after max vref_error from=$&t_settle to=$&t_end
+  let settle_error_pct = error_after*100
+  if error_at_settle > error_after
+    let settle_error_pct = error_at_settle*100
+  end
+
+  * VREF enters 0.1 % of its final value for good at the last crossing of that band, since it
+  * starts at 0 V and ends on the final value. Inside the band already when vdda crosses 2.5 V,
+  * it takes no time.
+  meas tran t_band when vref_error=1e-3 cross=last
+  let settle_time_us = (t_band - t_cross)*1e6
+  if t_band < t_cross
+    echo "VREF is within 0.1 % of its final value from $&t_band s, before vdda crosses 2.5 V at $&t_cross s"
+    let settle_time_us = 0
+  end
   let leak_na = abs(inject_final)*1e9
   echo "settle_error_pct = $&settle_error_pct"
+  echo "settle_time_us = $&settle_time_us"
   echo "leak_na = $&leak_na"
 
   * Write the waveforms on a grid of 1001 points, because the run itself holds

@@ -335,7 +335,7 @@ def plot_startup(run, corners, out):
             time, vdda, vref = table.T
             increasing(folders[-1], time, "time")
 
-            # the bench reads VREF 100 us after vdda reaches 2.5 V
+            # the bench reads VREF from 100 us after vdda reaches 2.5 V
             reached = np.flatnonzero(vdda >= 2.5)
             if reached.size == 0:
                 raise DatasheetError(f"{folders[-1]}: vdda never reaches 2.5 V")
