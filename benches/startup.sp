@@ -2,9 +2,10 @@
 
 .include spice/dogleg_vref.spice
 
-* timing from the ramp that signoff sets: settling is read from 100 us after vdda crosses 2.5 V
+* timing from the ramp that signoff sets: settling is read from 100 us after vdda crosses 2.5 V,
+* and the run ends 50 us after the later of that instant and the ramp's end
 .csparam t_settle={ramp*2.5/vdd+100u}
-.csparam t_end={ramp+300u}
+.csparam t_end={max(ramp, ramp*2.5/vdd+100u)+50u}
 * Longer steps stall the solver while the start-up switches: at ramp/100, 4.7 us into a 10 us
 * ramp (ss, 3.6 V, -40 C), and at 1 us, 5.9 ms into a 10 ms ramp (ss_cold, one mismatch sample of
 * the extracted core). The step is capped at ramp/200 and at 0.5 us.
