@@ -92,11 +92,11 @@ VREF from -40 to 125 °C at the trimmed code, at each corner (bold) and for its 
 
 The start-up senses node A of the core with an npn and injects current until the core conducts, then switches its injector off. Once settled, the injector carries under 0.01 nA. VREF is within 0.05 % of its final value 100 µs after vdda reaches 2.5 V for supply ramps from 10 µs to 10 ms.
 
-Note that on a fast ramp VREF overshoots before it settles. At tt with a 10 µs ramp, VREF rises to 0.696 V (+15 %) at 8 µs and is within 0.6 % of its final value at 11.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling figures are checked 100 µs after vdda reaches 2.5 V, so your ADC should not convert before then.
+Note that on a fast ramp VREF overshoots before it settles. At tt with a 10 µs ramp, VREF rises to 0.696 V (+15 %) at 8 µs and is within 0.6 % of its final value at 11.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 4.7 µs at tt, 2.6 µs at ss_cold and 5.1 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (`signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`, recorded in `doc/runs/bench_times.txt`).
 
 ![Start-up after a 10 µs and a 10 ms supply ramp](startup.png)
 
-vdda and VREF after supply ramps of 10 µs and 10 ms at each corner's supply and temperature, code 16. The dotted lines are where the bench reads VREF, 100 µs after vdda reaches 2.5 V. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+vdda and VREF after supply ramps of 10 µs and 10 ms at each corner's supply and temperature, code 16. The dotted lines are where the bench starts to read VREF's settling error, 100 µs after vdda reaches 2.5 V. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ## Supply rejection, loop and noise
 
