@@ -69,8 +69,9 @@ def split_gate(top_text, amp_ports):
         raise MeasureError(f"{len(amps)} instances named {AMP_INSTANCE} in {TOP_CELL}, expected 1")
     amp = amps[0]
     positions = node_positions(amp)
-    if amp[positions[-1] + 1] != AMP_CELL:
-        raise MeasureError(f"{AMP_INSTANCE} is a {amp[positions[-1] + 1]}, expected {AMP_CELL}")
+    cell = [word for word in amp if "=" not in word and word != "params:"][-1]
+    if cell != AMP_CELL:
+        raise MeasureError(f"{AMP_INSTANCE} is a {cell}, expected {AMP_CELL}")
     if len(positions) != len(amp_ports):
         raise MeasureError(f"{AMP_INSTANCE} has {len(positions)} nodes for the {len(amp_ports)} ports of {AMP_CELL}")
     net = amp[positions[amp_ports.index(AMP_PORT)]]
@@ -148,6 +149,8 @@ def main(argv=None):
         net, text = split_gate(read_text(top), amp_ports(corner.netlist))
         top = corner.folder / LOOP_FILE
         top.write_text(text)
+        if f".nodeset v(xdut.{net})=" not in start:
+            raise MeasureError(f"the settled state has no node xdut.{net} to split")
         start = renamed(start, {f"xdut.{net}": [GATE_CORE, GATE_AMP]})
 
     # run the deck from that state
