@@ -9,12 +9,17 @@ L 4 2700 -200 2700 880 {}
 L 4 -100 880 2700 880 {}
 L 4 -100 -200 -100 880 {}
 T {vref_startup: start-up of the core} 0 -140 0 0 0.5 0.5 {}
-T {RL: 20 segments, 1 MOhm in all,
-0.9 to 2 uA over the supply range} 330 70 0 0 0.2 0.2 {}
-T {second diode: gate rail
-hr of the sink cascode} 330 260 0 0 0.2 0.2 {}
-T {low rail lr, 0.7 to 1 V,
-keeps every gate under 3.0 V} 330 380 0 0 0.2 0.2 {}
+T {RL: 100 segments, 4.9 MOhm in all,
+0.3 uA at 3.3 V, 0.13 to 0.42 uA
+over the corners} 330 70 0 0 0.2 0.2 {}
+T {CK: 0.5 pF from vdda, half
+the 0.92 pF of RL's bodies,
+keeps hr up with a 10 us ramp} -90 240 0 0 0.2 0.2 {}
+T {second diode, sized as MLR: gate
+rail hr of the sink cascode} 330 260 0 0 0.2 0.2 {}
+T {low rail lr, 0.7 to 1 V, keeps every
+gate under 3.0 V. W/L 1/8 holds it
+there on the 0.3 uA of RL} 330 380 0 0 0.2 0.2 {}
 T {sense mirror diode} 790 135 0 0 0.2 0.2 {}
 T {cascode holds the sense
 collector near 0.3 V} 830 270 0 0 0.2 0.2 {}
@@ -23,8 +28,8 @@ the eight of Q1} 800 430 0 0 0.2 0.2 {}
 T {sense copy, 1:1} 1280 100 0 0 0.2 0.2 {}
 T {cascode on hr holds sk near
 0.8 V, so no device sees 3.6 V} 1280 270 0 0 0.2 0.2 {}
-T {with MSK3, W/L 1/40 of MLR:
-20 to 50 nA of sink} 1280 400 0 0 0.2 0.2 {}
+T {with MSK3, W/L 1/5 of MLR:
+20 to 80 nA of sink} 1280 400 0 0 0.2 0.2 {}
 T {stacked, the model holds
 to 10 um of length} 1280 530 0 0 0.2 0.2 {}
 T {weak, little crowbar} 1730 190 0 0 0.2 0.2 {}
@@ -36,6 +41,9 @@ the drain-gate voltage} 2440 360 0 0 0.2 0.2 {}
 N 0 0 2370 0 {lab=vdda}
 N 0 820 1150 820 {lab=vssa}
 N 200 190 200 210 {lab=hr}
+N 60 0 60 70 {lab=vdda}
+N 60 130 60 210 {lab=hr}
+N 60 210 140 210 {lab=hr}
 N 200 210 200 250 {lab=hr}
 N 140 210 200 210 {lab=hr}
 N 140 210 140 280 {lab=hr}
@@ -128,13 +136,14 @@ N 2310 480 2600 480 {lab=va}
 C {iopin.sym} 0 0 0 1 {name=p1 lab=vdda}
 C {iopin.sym} 0 820 0 1 {name=p2 lab=vssa}
 C {iopin.sym} 2600 480 0 0 {name=p3 lab=va}
-C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RL[1:20] model=rppd spiceprefix=X w=0.5u l=96u b=0 m=1 body=vssa value=49.5k}
-C {lab_pin.sym} 200 70 0 0 {name=l1 lab=vdda,rl[1:19]}
-C {lab_pin.sym} 200 130 0 0 {name=l2 lab=rl[1:19],hr}
+C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RL[1:100] model=rppd spiceprefix=X w=0.5u l=96u b=0 m=1 body=vssa value=49.5k}
+C {lab_pin.sym} 200 70 0 0 {name=l1 lab=vdda,rl[1:99]}
+C {sg13g2_pr/cap_cmim.sym} 60 100 2 0 {name=CK model=cap_cmim spiceprefix=X w=18.2e-6 l=18.2e-6 m=1}
+C {lab_pin.sym} 200 130 0 0 {name=l2 lab=rl[1:99],hr}
 C {lab_pin.sym} 200 190 0 0 {name=l3 lab=hr}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 400 0 0 {name=MLR model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 400 0 0 {name=MLR model=sg13_hv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1}
 C {lab_pin.sym} 260 400 0 1 {name=l4 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 280 0 0 {name=MHR model=sg13_hv_nmos spiceprefix=X w=2u l=2u ng=1 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 280 0 0 {name=MHR model=sg13_hv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1}
 C {lab_pin.sym} 260 280 0 1 {name=l5 lab=vssa}
 C {sg13g2_pr/npn13G2.sym} 680 420 0 0 {name=QS model=npn13G2 spiceprefix=X Nx=1 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=0"}
 C {lab_pin.sym} 620 420 0 0 {name=l6 lab=va}
