@@ -12,9 +12,9 @@ T {vref_startup: start-up of the core} 0 -140 0 0 0.5 0.5 {}
 T {RL: 100 segments, 4.9 MOhm in all,
 0.3 uA at 3.3 V, 0.13 to 0.42 uA
 over the corners} 330 70 0 0 0.2 0.2 {}
-T {CK: 0.5 pF from vdda, half
-the 0.92 pF of RL's bodies,
-keeps hr up with a 10 us ramp} -90 240 0 0 0.2 0.2 {}
+T {CHL: 0.5 pF, 7 times the gates
+on lr, holds lr when the first
+inverter discharges into it} -90 390 0 0 0.2 0.2 {}
 T {second diode, sized as MLR: gate
 rail hr of the sink cascode} 330 260 0 0 0.2 0.2 {}
 T {low rail lr, 0.7 to 1 V, keeps every
@@ -41,9 +41,8 @@ the drain-gate voltage} 2440 360 0 0 0.2 0.2 {}
 N 0 0 2370 0 {lab=vdda}
 N 0 820 1150 820 {lab=vssa}
 N 200 190 200 210 {lab=hr}
-N 60 0 60 70 {lab=vdda}
-N 60 130 60 210 {lab=hr}
-N 60 210 140 210 {lab=hr}
+N 60 280 140 280 {lab=hr}
+N 60 340 140 340 {lab=lr}
 N 200 210 200 250 {lab=hr}
 N 140 210 200 210 {lab=hr}
 N 140 210 140 280 {lab=hr}
@@ -138,7 +137,7 @@ C {iopin.sym} 0 820 0 1 {name=p2 lab=vssa}
 C {iopin.sym} 2600 480 0 0 {name=p3 lab=va}
 C {sg13g2_pr/rppd.sym} 200 100 0 0 {name=RL[1:100] model=rppd spiceprefix=X w=0.5u l=96u b=0 m=1 body=vssa value=49.5k}
 C {lab_pin.sym} 200 70 0 0 {name=l1 lab=vdda,rl[1:99]}
-C {sg13g2_pr/cap_cmim.sym} 60 100 2 0 {name=CK model=cap_cmim spiceprefix=X w=18.2e-6 l=18.2e-6 m=1}
+C {sg13g2_pr/cap_cmim.sym} 60 310 0 0 {name=CHL model=cap_cmim spiceprefix=X w=18.2e-6 l=18.2e-6 m=1}
 C {lab_pin.sym} 200 130 0 0 {name=l2 lab=rl[1:99],hr}
 C {lab_pin.sym} 200 190 0 0 {name=l3 lab=hr}
 C {sg13g2_pr/sg13_hv_nmos.sym} 180 400 0 0 {name=MLR model=sg13_hv_nmos spiceprefix=X w=0.5u l=4u ng=1 m=1}
