@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PACKAGES := numpy scipy pytest matplotlib klayout
-CELLS := vref_core vref_amp vref_startup vref_trim
+CELLS := vref_core vref_amp vref_startup vref_trim vref_filter
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
