@@ -4,6 +4,8 @@ dogleg-vref is a 0.600 V current-mode (Banba) bandgap reference on IHP SG13G2 fo
 
 A PTAT current, ΔVBE/R0, and a CTAT current, VBE/R1, from a 1:8 npn13G2 pair are summed in each core branch. The error amplifier holds the two branch nodes equal, and a third cascoded mirror branch copies the sum into the trimmed output resistor, so that VREF = (R_out/R1)·(VBE + (R1/R0)·ΔVBE).
 
+The filter cell vref_filter puts 18 pF of MIM capacitance on vref. With R_out of about 155 kΩ it places a pole near 57 kHz, or 50 kHz with the 2.5 pF of the load, outside the loop.
+
 ```
   vdda ---+--------------+--------------------+-------------+-----------+
           |              |                    |             |           |
@@ -158,13 +160,13 @@ On a fresh machine, two commands are enough:
 
 `make vbe` repeats the VBE(T) block run that sets R1/R0, `make model-long` runs the model bench with 10,000 chips on a 1 °C grid at each corner and writes `doc/runs/model_long.txt`, and `make datasheet` redraws the datasheet's plots in `doc/` from the run that `signoff run signoff/dogleg_vref.toml` left in `build/signoff/dogleg_vref`.
 
-The leaf schematics in `xschem/` are drawn xschem schematics, and they are the source of the four leaf cells. You edit them in xschem with the kit's settings (`xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/vref_core.sch`), and `make netlists` writes `build/xschem/CELL.spice` from each. Every unit string and device array is one vector instance, so `R1A[1:268]` netlists as 268 units in series and `Q2[1:64]` as 64 devices in parallel, each with its own mismatch draw. The reason for each size is written beside its device. The top level `spice/dogleg_vref.spice` is hand-written and connects the cells by position, so the pin order of each `CELL.sym` must not change.
+The leaf schematics in `xschem/` are drawn xschem schematics, and they are the source of the five leaf cells. You edit them in xschem with the kit's settings (`xschem --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc xschem/vref_core.sch`), and `make netlists` writes `build/xschem/CELL.spice` from each. Every unit string and device array is one vector instance, so `R1A[1:268]` netlists as 268 units in series and `Q2[1:64]` as 64 devices in parallel, each with its own mismatch draw. The reason for each size is written beside its device. The top level `spice/dogleg_vref.spice` is hand-written and connects the cells by position, so the pin order of each `CELL.sym` must not change.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| xschem/ | schematics and symbols of vref_core, vref_amp, vref_startup and vref_trim |
+| xschem/ | schematics and symbols of vref_core, vref_amp, vref_startup, vref_trim and vref_filter |
 | layout/ | the Magic Tcl script of vref_core, the EXTBlock and netlist steps, the two rule scripts and the layout picture |
 | spice/ | dogleg_vref.spice, the top level |
 | benches/ | ngspice decks of the benches |
