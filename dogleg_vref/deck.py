@@ -17,7 +17,7 @@ INJECTOR = "@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]"
 
 # supply ramp and time held at each trim code
 RAMP = 10e-6
-HOLD = 50e-6
+HOLD = 100e-6
 EDGE = 1e-9
 SETTLED = 5e-6
 TRIM_TEMP = 27

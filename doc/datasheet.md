@@ -140,7 +140,7 @@ Include `spice/dogleg_vref.spice` and the netlists of the four cells (`make netl
 
 A plain operating point of this circuit can run for minutes in gmin and source stepping, or end in a false state of the npn model, because the r3_cmc resistor model returns NaN from a first iteration far from the solution and the start-up nodes carry only nanoamperes (`doc/notes/operating-points.md`). The benches avoid it with a settled start, and you should do the same:
 
-1. Run a transient power-up with `uic`: vdda ramps from 0 to its value in 10 µs, the trim code is applied after 1 ns through 1 kΩ, and the run lasts 50 µs. Limit the step to 50 ns, because with longer steps the solver can stall where the start-up inverters switch during the ramp (`doc/notes/ramp-step-stalls.md`).
+1. Run a transient power-up with `uic`: vdda ramps from 0 to its value in 10 µs, the trim code is applied after 1 ns through 1 kΩ, and the run lasts 100 µs. Limit the step to 50 ns, because with longer steps the solver can stall where the start-up inverters switch during the ramp (`doc/notes/ramp-step-stalls.md`).
 2. Check that VREF lies between 0.54 and 0.66 V at code 16 and that the injector (`@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]`) carries under 10 nA at the end.
 3. Write the last point with `set filetype=ascii` and `write`, and put a `.nodeset` on every circuit node of the reference from it. Leave out device-internal nodes and the nodes that your sources drive.
 4. Run your DC, AC or noise analysis with those nodesets, so that its own operating point starts from the settled state.
