@@ -36,29 +36,32 @@ let branch_op = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
-  * rejection at 1 Hz and 1 kHz
-  ac dec 10 0.1 1meg
+  * rejection at 1 Hz and 1 kHz, and its lowest from 1 Hz to 10 MHz
+  ac dec 20 0.1 10meg
   let rejection = -db(v(vref)/v(vdda))
   let rejection_1 = 0
   let rejection_1k = 0
+  let rejection_min = 0
   meas ac rejection_1 find rejection at=1
   meas ac rejection_1k find rejection at=1k
+  meas ac rejection_min min rejection from=1 to=10meg
 
   * The AC run solves its own operating point, so check that it is the same.
   let branch_op = {$op_plot}.branch_op
   let branch_ac = real(@n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0])
   let inject_ac = real(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0])
   if (abs(branch_ac/branch_op - 1) < 1m) & (abs(inject_ac) < 10n)
-    if (rejection_1 > 0) & (rejection_1k > 0)
+    if (rejection_1 > 0) & (rejection_1k > 0) & (rejection_min > 0)
       echo "psrr_db = $&rejection_1"
       echo "psrr_1k_db = $&rejection_1k"
+      echo "psrr_min_db = $&rejection_min"
 
       * write the rejection against frequency
       set wr_singlescale
       set wr_vecnames
       wrdata psrr_vs_freq.txt rejection
     else
-      echo "measure failed: rejection $&rejection_1 dB at 1 Hz, $&rejection_1k dB at 1 kHz"
+      echo "measure failed: rejection $&rejection_1 dB at 1 Hz, $&rejection_1k dB at 1 kHz, lowest $&rejection_min dB"
     end
   else
     echo "state check failed in the AC run: branch $&branch_ac A against $&branch_op A, injector $&inject_ac A"
