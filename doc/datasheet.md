@@ -2,7 +2,7 @@
 
 dogleg-vref is a 0.600 V current-mode (Banba) bandgap reference on IHP SG13G2. It is made to drive the reference buffer of a 12-bit SAR ADC. It runs from a 2.5 to 3.6 V analog supply over -40 to 125 °C, starts by itself when the supply comes up, and needs no clock and no logic. You set VREF to 0.600 V once, at 27 °C, with a 5-bit trim code that scales the output resistor. The code is static and must be held by your own register or fuses.
 
-The core sums a PTAT current (ΔVBE/R0) and a CTAT current (VBE/R1) from a 1:8 npn13G2 pair. An error amplifier holds the two core branches equal, and a third mirror branch copies the summed current into the trimmed output resistor R_out, so VREF = (R_out/R1)·(VBE + (R1/R0)·ΔVBE). The output is the top of R_out, fed by a cascoded mirror, so its output resistance is about R_out itself, 154 kΩ at code 16 (155 units of about 995 Ω at tt and 27 °C).
+The core sums a PTAT current (ΔVBE/R0) and a CTAT current (VBE/R1) from a 1:8 npn13G2 pair. An error amplifier holds the two core branches equal, and a third mirror branch copies the summed current into the trimmed output resistor R_out, so VREF = (R_out/R1)·(VBE + (R1/R0)·ΔVBE). The output is the top of R_out, fed by a cascoded mirror, so its output resistance is about R_out itself, 154 kΩ at code 16 (155 units of about 995 Ω at tt and 27 °C). An on-chip 18 pF MIM capacitor (vref_filter) sits on vref, outside the loop, and with R_out it forms a pole near 57 kHz (50 kHz with the 2.5 pF of the load below).
 
 ## Pins
 
@@ -29,38 +29,40 @@ The subcircuit is `dogleg_vref` in `spice/dogleg_vref.spice`, with the pins in t
 
 The benches load vref with these two capacitors (cap_cmim, 18.2 µm and 36.5 µm square), and the loop, noise, PSRR and start-up figures below hold for that load. If your load differs, change it in the benches and rerun them before you rely on those figures. Do not draw DC current from vref. The output current is only about 3.9 µA, so a load of 10 nA already moves VREF by about 1.5 mV (0.26 %), and leakage on the vref net must be kept well below that.
 
-At 3.6 V the largest settled voltage on any hv device is 2.90 V (ff_hot), under the 3.0 V line of the kit's model cards (row startup_stress).
+At 3.6 V the largest settled voltage on any hv device is 2.85 V (ff_hot), under the 3.0 V line of the kit's model cards (row startup_stress).
 
 ## Electrical characteristics
 
-Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -40 °C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 3.6 V, 125 °C, bcs), and over the mismatch samples where a row has them. Typ is the tt corner without mismatch. The Limit column gives the limit of the row that judges the figure, from `signoff/dogleg_vref.limits.toml` or `signoff/dogleg_vref.toml`.
+Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -40 °C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 3.6 V, 125 °C, bcs), and over the mismatch samples where a row has them. Typ is the tt corner without mismatch. The crossings of supply, temperature and passives in `doc/runs/crossings.txt` were run on the schematic view of the first circuit, before the core was drawn and before the 0.3 µA start-up rail and the filter, so they are not part of Min and Max. Their worst figures were a line sensitivity of 0.410 mV, a DC PSRR of 67.39 dB and a supply current of 37.7 µA. The Limit column gives the limit of the row that judges the figure, from `signoff/dogleg_vref.limits.toml` or `signoff/dogleg_vref.toml`.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| VREF at code 16 after power-up, before trim | 0.601 | 0.604 | 0.605 | V | 0.582 to 0.618 at tt, 0.54 to 0.66 at every corner | schematic, CI |
-| VREF error from 0.600 V at 27 °C after trim, 20 mismatch samples per corner | -0.29 | | +0.31 | % | ±1 | schematic, CI |
-| Box TC, -40 to 125 °C, at the trimmed code | 9.5 | 9.6 | 24.0 | ppm/°C | 60 or less | schematic, CI |
-| Box TC at the trimmed code, 20 mismatch samples per corner | 8.2 | | 83.8 | ppm/°C | 100 or less (stretch) | schematic, CI |
-| Line sensitivity, vdda 2.5 to 3.6 V, at -40 °C and at 125 °C | 0.23 | | 0.38 | mV | 3 or less | schematic, CI |
-| PSRR at DC (1 Hz) | 67.9 | 71.4 | 77.6 | dB | 50 or more | schematic, CI |
-| PSRR at 1 kHz | 54.0 | 54.7 | 54.7 | dB | | schematic, CI |
-| Loop phase margin | 71.2 | 71.2 | 71.8 | ° | 50 or more | schematic, CI |
-| DC loop gain | 50.5 | 53.6 | 55.6 | dB | | schematic, CI |
-| Loop unity-gain frequency | 421 | 463 | 463 | kHz | | schematic, CI |
-| Output noise density at 1 kHz | 0.66 | 0.76 | 0.90 | µV/√Hz | 1 or less (stretch) | schematic, CI |
-| VREF error 100 µs after vdda reaches 2.5 V, 10 µs and 10 ms ramps | 0 | | 0.042 | % | 1 or less | schematic, CI |
-| VREF error 100 µs after vdda reaches 2.5 V, 20 mismatch samples at ss_cold, both ramps | 0 | | 0.00002 | % | 1 or less | schematic, CI |
-| Start-up injector current once settled, 125 °C | 0.0035 | 0.0055 | 0.0081 | nA | under 10 | schematic, CI |
-| Supply current at 3.3 V | | 34.0 | | µA | 40 or less, at tt | schematic, CI |
-| Trim step between neighbouring codes, all 32 codes | 0.639 | | 0.657 | % | 0.62 to 0.66 | schematic, CI |
-| Amplifier offset before trim, mean ± 3 sigma of 20 samples | -2.8 | | +3.0 | mV | quoted | schematic, CI |
-| VREF error before trim, mean ± 3 sigma of 20 samples | -4.3 | | +5.1 | % | quoted | schematic, CI |
-| Model against transistors, -40 to 125 °C, at the trimmed code | 0.050 | 0.085 | 0.188 | mV | 1 or less | model and schematic, model bench |
+| VREF at code 16 after power-up, before trim | 0.601 | 0.604 | 0.605 | V | 0.582 to 0.618 at tt, 0.54 to 0.66 at every corner | extracted core, CI |
+| VREF error from 0.600 V at 27 °C after trim, 20 mismatch samples per corner | -0.31 | | +0.33 | % | ±1 | extracted core, CI |
+| Box TC, -40 to 125 °C, at the trimmed code | 9.4 | 9.6 | 24.3 | ppm/°C | 60 or less | extracted core, CI |
+| Box TC at the trimmed code, 20 mismatch samples per corner | 8.2 | | 83.7 | ppm/°C | 100 or less (stretch) | extracted core, CI |
+| Line sensitivity, vdda 2.5 to 3.6 V, at -40 °C and at 125 °C | 0.23 | | 0.37 | mV | 3 or less | extracted core, CI |
+| PSRR at DC (1 Hz) | 68.0 | 71.5 | 77.8 | dB | 50 or more | extracted core, CI |
+| PSRR at 1 kHz | 54.0 | 54.7 | 54.7 | dB | | extracted core, CI |
+| Lowest PSRR from 1 Hz to 10 MHz, at 150 to 250 kHz | 19.8 | 21.4 | 22.0 | dB | | extracted core, CI |
+| Loop phase margin | 71.4 | 71.4 | 72.0 | ° | 50 or more | extracted core, CI |
+| DC loop gain | 50.5 | 53.6 | 55.6 | dB | | extracted core, CI |
+| Loop unity-gain frequency | 422 | 463 | 463 | kHz | | extracted core, CI |
+| Output noise density at 1 kHz | 0.66 | 0.76 | 0.90 | µV/√Hz | 1 or less (stretch) | extracted core, CI |
+| Largest VREF error from 100 µs after vdda reaches 2.5 V to the end of the run, 10 µs and 10 ms ramps | 0 | | 0.041 | % | 1 or less | extracted core, CI |
+| Settling time from vdda at 2.5 V to VREF within 0.1 %, 10 µs ramp (0 on the 10 ms ramp) | 13.3 | 17.7 | 23.9 | µs | 50 or less | extracted core, CI |
+| Largest VREF error from 100 µs after vdda reaches 2.5 V, 20 mismatch samples at ss_cold, both ramps | 0 | | 0.00001 | % | 1 or less | extracted core, CI |
+| Start-up injector current once settled, 125 °C | 0.0034 | 0.0054 | 0.0080 | nA | under 10 | extracted core, CI |
+| Supply current (tt at 3.3 V, ss_cold at 2.5 V, ff_hot at 3.6 V) | 29.2 | 32.7 | 36.0 | µA | 40 or less, at tt | extracted core, CI (Typ), `doc/runs/supply_corners.txt` (Min, Max) |
+| Trim step between neighbouring codes, all 32 codes | 0.639 | | 0.657 | % | 0.62 to 0.66 | extracted core, CI |
+| Amplifier offset before trim, mean ± 3 sigma of 20 samples | -2.8 | | +3.0 | mV | quoted | extracted core, CI |
+| VREF error before trim, mean ± 3 sigma of 20 samples | -4.3 | | +5.2 | % | quoted | extracted core, CI |
+| Model against transistors, -40 to 125 °C, at the trimmed code | 0.042 | 0.072 | 0.162 | mV | 1 or less | model and extracted core, model bench |
 | VREF error from 0.600 V at 27 °C after trim, 2000 chips per corner | -0.35 | | +0.35 | % | ±1 | model, model bench |
 | Gain error, each chip's worst over -40 to 125 °C, mean ± 3 sigma of 2000 chips | -59.6 | -4.8 | +52.2 | LSB | | model, model bench |
-| Output noise from 1 Hz to 1 MHz, 27 °C | 231 | 239 | 248 | µV rms | | model, model bench |
+| Output noise from 1 Hz to 1 MHz, 27 °C | 121 | 123 | 126 | µV rms | | model, model bench |
 
-In the Source column, "schematic" is what signoff's table calls the transistor runs. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) (`dogleg_vref/model.py`), built from block runs at each corner by the model bench, `signoff sim signoff/dogleg_vref.toml model --corner CORNER`, which CI runs as bench `model`. The model's agreement compares it with a sweep of the whole transistor circuit in the same bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
+In the Source column, "extracted core" marks the transistor runs, which signoff's table calls "the schematic" because not every cell is drawn. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) (`dogleg_vref/model.py`), built from block runs at each corner by the model bench, `signoff sim signoff/dogleg_vref.toml model --corner CORNER`, which CI runs as bench `model`. The model's agreement compares it with a sweep of the whole transistor circuit in the same bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
 
 ## Trimming
 
@@ -80,37 +82,37 @@ The check of the neighbour covers the small spread of the steps, which the map d
 
 ![VREF at every trim code](vref_codes.png)
 
-VREF at every code at each corner's supply and temperature (codes bench, operating points from a settled power-up), with the step between neighbouring codes against the 0.62 to 0.66 % limits. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+VREF at every code at each corner's supply and temperature (codes bench, operating points from a settled power-up), with the step between neighbouring codes against the 0.62 to 0.66 % limits. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
-After trim, VREF over temperature stays within the box TC of the table. The curvature is the usual bandgap bow, and the mismatch samples add a tilt that the single-temperature trim does not remove.
+After trim, VREF over temperature stays within the box TC of the table. At tt and ff_hot the curve is the bandgap bow (9.6 and 9.4 ppm/°C). At ss_cold it is mostly a tilt from the process corner, about 2.3 mV from end to end, and the mismatch samples add tilts of their own. A trim at one temperature removes neither.
 
 ![VREF after trim over temperature](vref_temp.png)
 
-VREF from -40 to 125 °C at the trimmed code, at each corner (bold) and for its 20 mismatch samples. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+VREF from -40 to 125 °C at the trimmed code, at each corner (bold) and for its 20 mismatch samples. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ## Start-up
 
-The start-up senses node A of the core with an npn and injects current until the core conducts, then switches its injector off. Once settled, the injector carries under 0.01 nA. VREF is within 0.05 % of its final value 100 µs after vdda reaches 2.5 V for supply ramps from 10 µs to 10 ms.
+The start-up senses node A of the core with an npn and injects current until the core conducts, then switches its injector off. Once settled, the injector carries under 0.01 nA. VREF stays within 0.05 % of its final value from 100 µs after vdda reaches 2.5 V for supply ramps from 10 µs to 10 ms.
 
-Note that on a fast ramp VREF overshoots before it settles. At tt with a 10 µs ramp, VREF rises to 0.696 V (+15 %) at 8 µs and is within 0.6 % of its final value at 11.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 4.7 µs at tt, 2.6 µs at ss_cold and 5.1 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (`signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`, recorded in `doc/runs/bench_times.txt`).
+With the 18 pF filter on vref, a fast ramp no longer makes VREF overshoot. At tt with a 10 µs ramp, VREF rises without overshoot and is within 0.6 % of its final value at 19.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 17.7 µs at tt, 23.9 µs at ss_cold and 13.3 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (row startup_time in CI). The 18 pF filter on vref adds about 13 µs at tt and 21 µs at ss_cold to these times.
 
 ![Start-up after a 10 µs and a 10 ms supply ramp](startup.png)
 
-vdda and VREF after supply ramps of 10 µs and 10 ms at each corner's supply and temperature, code 16. The dotted lines are where the bench starts to read VREF's settling error, 100 µs after vdda reaches 2.5 V. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+vdda and VREF after supply ramps of 10 µs and 10 ms at each corner's supply and temperature, code 16. The dotted lines are where the bench starts to read VREF's settling error, 100 µs after vdda reaches 2.5 V. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ## Supply rejection, loop and noise
 
 ![PSRR against frequency](psrr.png)
 
-PSRR from vdda to vref at code 16, with 0.5 pF and 2 pF on vref. The rejection is 3 dB below its DC value at 80 to 250 Hz, falls by about 20 dB per decade above that, and has its minimum, 5.6 to 6.7 dB, at 500 to 630 kHz, close to the loop's unity-gain frequency. Filter vdda if your buffer needs more rejection there. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+PSRR from vdda to vref at code 16, with 0.5 pF and 2 pF on vref. The rejection is 3 dB below its DC value at 80 to 250 Hz and falls by about 20 dB per decade above that, because the amplifier's Miller capacitor holds the gate node to ground. The 18 pF filter on vref turns the curve up above about 200 kHz, so the lowest rejection from 1 Hz to 10 MHz is 19.8 to 22.0 dB, at 150 to 250 kHz. Filter vdda if your buffer needs more rejection there. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ![Loop gain and phase](loop_gain.png)
 
-Loop gain and phase, from Tian's method at the break between the amplifier's gate output and the core's gate port, with 0.5 pF and 2 pF on vref. The dot on each phase curve marks the unity-gain frequency. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+Loop gain and phase, from Tian's method at the break between the amplifier's gate output and the core's gate port, with 0.5 pF and 2 pF on vref. The dot on each phase curve marks the unity-gain frequency. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ![Output noise density](noise.png)
 
-Output noise density at vref, code 16. Flicker noise sets the density below about 1 kHz (24 to 34 µV/√Hz at 1 Hz). Above it the density flattens at 0.31 to 0.42 µV/√Hz (100 kHz) and falls above a few hundred kilohertz. Source: schematic. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+Output noise density at vref, code 16. Flicker noise sets the density below about 1 kHz (24 to 34 µV/√Hz at 1 Hz). Above it the density flattens at 0.31 to 0.42 µV/√Hz (100 kHz) and falls above a few hundred kilohertz. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ## Gain error of the ADC
 
@@ -130,13 +132,13 @@ Each chip's worst gain error over temperature, at each corner. Source: model. Ru
 
 ![Model against the transistor circuit](model_vref.png)
 
-VREF(T) of the transistor circuit at the code that its trim chose, against the model at the same code, with their difference. The model stays within 0.19 mV of the circuit at every corner, against a limit of 1 mV. Source: model and schematic. Run: bench model of `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+VREF(T) of the transistor circuit at the code that its trim chose, against the model at the same code, with their difference. The model stays within 0.17 mV of the circuit at every corner, against a limit of 1 mV. Source: model and extracted core. Run: bench model of `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
-The output noise integrated from 1 Hz to 1 MHz at 27 °C is 231 to 248 µV rms (1.6 to 1.7 LSB rms). At tt, 68 % of the noise power lies between 100 kHz and 1 MHz and 7 % below 1 kHz. The specification gives no band for the ADC, so this range is that of the `.noise` run. Filter VREF or sample it with a narrower bandwidth if your ADC needs less.
+The output noise integrated from 1 Hz to 1 MHz at 27 °C is 121 to 126 µV rms (0.82 to 0.86 LSB rms), about half of what it was before the 18 pF filter, which rolls off the density above about 50 kHz. The specification gives no band for the ADC, so this range is that of the `.noise` run. Filter VREF or sample it with a narrower bandwidth if your ADC needs less.
 
 ## Simulating it in your circuit
 
-Include `spice/dogleg_vref.spice` and the netlists of the four cells (`make netlists extracted` writes them to `build/xschem/` and `build/extracted/`). The kit's ngspice models need the PSP, r3_cmc and mosvar OSDI modules. The benches use `option reltol=1e-4 method=gear`.
+Include `spice/dogleg_vref.spice` and the netlists of the five cells (`make netlists extracted` writes them to `build/xschem/` and `build/extracted/`). The kit's ngspice models need the PSP, r3_cmc and mosvar OSDI modules. The benches use `option reltol=1e-4 method=gear`.
 
 A plain operating point of this circuit can run for minutes in gmin and source stepping, or end in a false state of the npn model, because the r3_cmc resistor model returns NaN from a first iteration far from the solution and the start-up nodes carry only nanoamperes (`doc/notes/operating-points.md`). The benches avoid it with a settled start, and you should do the same:
 
