@@ -36,31 +36,32 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Where |
 |---|---|---|---|
 | VREF after power-up, code 16 | 0.582 to 0.618 V (tt) | 0.604 V | tt |
-| Box TC, -40 to 125 °C, trimmed code | 60 ppm/°C or less | 24.0 ppm/°C | ss_cold |
-| VREF at 27 °C after trim, 20 mismatch samples | within ±1 % | +0.31 % | ss_cold, sample 14 |
-| Line sensitivity, 2.5 to 3.6 V | 3 mV or less | 0.38 mV | ff_hot, 125 °C |
-| DC PSRR | 50 dB or more | 67.9 dB | ff_hot |
-| Loop phase margin, 0.5 pF + 2 pF | 50° or more | 71.2° (DC loop gain 50.5 to 55.6 dB, crossover 420 to 465 kHz) | tt |
-| Start-up error 100 µs after 2.5 V, 10 µs and 10 ms ramps | 1 % or less | 0.042 % | ff_hot, 10 ms |
-| Start-up error under mismatch, ss_cold, 20 samples, both ramps | 1 % or less | 0.00002 % | sample 1, 10 µs |
+| Box TC, -40 to 125 °C, trimmed code | 60 ppm/°C or less | 24.3 ppm/°C | ss_cold |
+| VREF at 27 °C after trim, 20 mismatch samples | within ±1 % | +0.33 % | tt, sample 17 |
+| Line sensitivity, 2.5 to 3.6 V | 3 mV or less | 0.37 mV | ff_hot, 125 °C |
+| DC PSRR | 50 dB or more | 68.0 dB (lowest from 1 Hz to 10 MHz 19.8 to 22.0 dB, not a row) | ff_hot |
+| Loop phase margin, 0.5 pF + 2 pF | 50° or more | 71.4° (DC loop gain 50.5 to 55.6 dB, crossover 422 to 463 kHz) | tt |
+| Start-up error from 100 µs after 2.5 V to the end of the run, 10 µs and 10 ms ramps | 1 % or less | 0.041 % | ff_hot, 10 ms |
+| Start-up time, 2.5 V to within 0.1 % for good, both ramps | 50 µs or less | 23.9 µs | ss_cold, 10 µs |
+| Start-up error under mismatch, ss_cold, 20 samples, both ramps | 1 % or less | 0.00001 % | sample 5, 10 µs |
 | Injector leakage, 125 °C | under 10 nA | 0.008 nA | ff_hot |
-| Supply current, 3.3 V | 40 µA or less | 34.0 µA | tt |
-| TC after trim under mismatch (stretch) | 100 ppm/°C or less | 83.8 ppm/°C | ff_hot, sample 2 |
+| Supply current, 3.3 V | 40 µA or less | 32.7 µA (29.2 µA at ss_cold and 36.0 µA at ff_hot, `doc/runs/supply_corners.txt`) | tt |
+| TC after trim under mismatch (stretch) | 100 ppm/°C or less | 83.7 ppm/°C | ff_hot, sample 2 |
 | Output noise at 1 kHz (stretch) | 1 µV/√Hz or less | 0.90 µV/√Hz | ff_hot |
 | Amplifier offset before trim, mean ± 3 sigma of 20 samples | quoted | -2.8 to +3.0 mV | all three |
-| VREF error before trim, mean ± 3 sigma of 20 samples | quoted | -4.3 to +5.1 % | all three |
+| VREF error before trim, mean ± 3 sigma of 20 samples | quoted | -4.3 to +5.2 % | all three |
 | Trim step, all 32 codes | 0.62 to 0.66 % | 0.639 to 0.657 % | ss_cold |
-| Largest hv device voltage, settled | 3.0 V or less | 2.90 V | ff_hot |
-| Model against transistors, -40 to 125 °C, trimmed code | 1 mV or less | 0.188 mV (model bench) | ss_cold, 125 °C |
+| Largest hv device voltage, settled | 3.0 V or less | 2.85 V | ff_hot |
+| Model against transistors, -40 to 125 °C, trimmed code | 1 mV or less | 0.162 mV (model bench) | ss_cold |
 | VREF at 27 °C after trim, 2000 model chips | within ±1 % | +0.35 % (model) | tt |
 
 The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Its planted fault `npn_ties_missing` is caught by lu_b_violations.
 
-The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed, and both faults show it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stay dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time.
+The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed, and both faults show it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stay dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time. That run, and the counts of dead samples above, were made before the start-up rail was lowered to 0.3 µA and the filter was added, and they have not been repeated since. The two release-only patches were regenerated on the new rail and apply, but they have not been planted on it.
 
-`make test` in a fresh clone took 35 min 7 s of wall time and 246 min of CPU on 8 cores (`time bash .ci/run` with an empty HOME), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 1872 s for its rows and 210 s for its two faults that CI plants. The run before it, on the same circuits, took 40 min 44 s and 286 CPU minutes. Its figures and the tables behind the datasheet's plots are the same as those of the release run above.
+`make test` in a fresh clone took 26 min 52 s of wall time and 180.1 min of CPU (10,805 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 1365 s for its rows and 213 s for its two faults that CI plants. That is under the 30-minute aim, and 0.1 CPU minute over the 180 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. The runs before the cuts of `doc/runs/bench_times.txt` took 35 min 7 s and 246 CPU minutes.
 
-The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`, on the schematic view), and the review of the plan in `doc/design_review.rst`.
+The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. A folded amplifier with an independent bias, which would raise the loop gain above 97 dB and the lowest PSRR to about 52 dB, is drawn up in `doc/notes/folded-amplifier-candidate.txt` but is not in the product, because its operating points do not converge at ss_cold and 125 °C (`doc/notes/folded-amplifier-convergence.md`). It and the rows and runs that wait for it are listed in `signoff/pending`, which `make test` prints. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`, on the schematic view), and the review of the plan in `doc/design_review.rst`.
 
 The CPU time of each bench at the typical corner, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt` on the same build (extracted core), is given below. `signoff sim` runs every row of a bench at the corner it is given, so trim includes its 20 mismatch samples and startup its 20 samples at both ramps, which `signoff run` makes at ss_cold only.
 
@@ -97,13 +98,13 @@ where ΔVBE = VBE1 - VBE2 at the solved currents and δ3 is MP3's mismatch again
 | one mismatch run of 64 single npn devices, 200 rppd units and 32 mirror branches, and 16 mismatch runs of the amplifier | sigma of the npn area, of one rppd unit, of a mirror branch (over temperature) and of the offset |
 | `.noise` of the whole circuit at the trimmed code, 27 °C | the output density and each block's share |
 
-The bench takes the trim code by the trim bench's own rule, sweeps the whole circuit from -40 to 125 °C at that code, and prints the largest difference from the model as max_error_mv (design review R6). The model leaves out the mirror's systematic ratio and every leakage, and its error grows with temperature at every corner (at ss_cold from 0.03 mV at -40 °C to 0.19 mV at 125 °C). The unit counts of R1A, R1B, R0 and the npn groups are read from the core's schematic netlist, and the block runs use the kit's models of the corner.
+The bench takes the trim code by the trim bench's own rule, sweeps the whole circuit from -40 to 125 °C at that code, and prints the largest difference from the model as max_error_mv (design review R6). The model leaves out the mirror's systematic ratio and every leakage, and its error grows with temperature at every corner (at ss_cold up to 0.16 mV at 125 °C). The unit counts of R1A, R1B, R0 and the npn groups are read from the core's schematic netlist, and the block runs use the kit's models of the corner.
 
 | Corner | Code | Model against circuit | Model box TC | Circuit box TC (trim bench) |
 |---|---|---|---|---|
-| tt | 17 | 0.085 mV | 9.9 ppm/°C | 9.6 ppm/°C |
-| ss_cold | 18 | 0.188 mV | 25.6 ppm/°C | 24.0 ppm/°C |
-| ff_hot | 17 | 0.050 mV | 9.1 ppm/°C | 9.5 ppm/°C |
+| tt | 17 | 0.072 mV | 9.9 ppm/°C | 9.6 ppm/°C |
+| ss_cold | 18 | 0.162 mV | 25.6 ppm/°C | 24.3 ppm/°C |
+| ff_hot | 17 | 0.042 mV | 9.1 ppm/°C | 9.4 ppm/°C |
 
 The model then trims 2000 chips at each corner by the same rule (VREF at code 16, the code map, the nearer neighbour), with the npn areas, rppd units, mirror branches and offsets drawn from the measured sigmas (8.8 % per npn, 0.90 % per unit, 0.12 % per mirror branch and 1.43 mV of offset at tt), each source with a fixed seed. Each chip's worst error over temperature is its 12-bit gain error at full scale (1 % is 40.96 LSB).
 
@@ -127,7 +128,7 @@ The scale trim removes a constant-shaped error almost entirely and a PTAT-shaped
 
 The offset gain is 5.6 (8.0 mV for 1.43 mV), and the trim leaves 0.2 % of the offset's error. The npn area ratio sets the TC under mismatch at every corner, and the mirror, degenerated by Rs, is a tenth of it.
 
-The model's output density at 1 kHz is 0.758 µV/√Hz at tt and code 17, against 0.763 µV/√Hz from the noise bench at code 16 (R_out is 0.65 % smaller at code 17). The amplifier gives 51 % of the noise power at 1 kHz and the core 48 %. Integrated from 1 Hz to 1 MHz, the range of the `.noise` run (the specification gives no band for the ADC), the noise is 239 µV rms, which is 1.6 LSB rms at 12 bits. Of that noise power, 65 % comes from the core, and 68 % lies between 100 kHz and 1 MHz. The model's noise is at 27 °C at every corner, so only the tt figure compares with the noise bench, which runs at each corner's temperature.
+The model's output density at 1 kHz is 0.758 µV/√Hz at tt and code 17, against 0.763 µV/√Hz from the noise bench at code 16 (R_out is 0.65 % smaller at code 17). The amplifier gives 51 % of the noise power at 1 kHz and the core 48 %. Integrated from 1 Hz to 1 MHz, the range of the `.noise` run (the specification gives no band for the ADC), the noise is 123 µV rms, which is 0.84 LSB rms at 12 bits, and 61 % of that noise power comes from the core. The 18 pF filter on vref halved this figure (239 µV rms before it), because it rolls off the density above about 50 kHz. The model's noise is at 27 °C at every corner, so only the tt figure compares with the noise bench, which runs at each corner's temperature.
 
 These figures come from `signoff sim signoff/dogleg_vref.toml model --corner CORNER` on the extracted core, and the model bench runs in CI at every corner. `make model-long` repeats it with 10,000 chips on a 1 °C grid and writes `doc/runs/model_long.txt`. Its last run gave, at tt, ss_cold and ff_hot, a gain error of -5.3, -3.4 and -7.0 LSB mean, 47.9, 57.1 and 46.7 LSB at 3 sigma and 54.6, 55.8 and -51.8 LSB worst, a box TC of 23.9, 31.5 and 23.5 ppm/°C mean, 46.2, 59.7 and 45.8 at 3 sigma and 117.1, 134.5 and 105.9 worst, and a trimmed error at 27 °C of +0.36, -0.36 and +0.36 % worst, so the mean and 3 sigma of the 2000-chip runs hold to within 1.2 LSB, and the worst chip, in gain error and in TC, grows with the number of chips.
 
