@@ -62,7 +62,7 @@ Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -
 | Gain error, each chip's worst over -40 to 125 °C, mean ± 3 sigma of 2000 chips | -59.6 | -4.8 | +52.2 | LSB | | model, model bench |
 | Output noise from 1 Hz to 1 MHz, 27 °C | 121 | 123 | 126 | µV rms | | model, model bench |
 
-In the Source column, "extracted core" marks the transistor runs, which signoff's table calls "the schematic" because not every cell is drawn. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) (`dogleg_vref/model.py`), built from block runs at each corner by the model bench, `signoff sim signoff/dogleg_vref.toml model --corner CORNER`, which CI runs as bench `model`. The model's agreement compares it with a sweep of the whole transistor circuit in the same bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
+In the Source column, "extracted core" marks the transistor runs, which signoff's table calls "the schematic" because not every cell is drawn. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the lowest PSRR from 1 Hz to 10 MHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) (`dogleg_vref/model.py`), built from block runs at each corner by the model bench, `signoff sim signoff/dogleg_vref.toml model --corner CORNER`, which CI runs as bench `model`. The model's agreement compares it with a sweep of the whole transistor circuit in the same bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
 
 ## Trimming
 
@@ -94,7 +94,7 @@ VREF from -40 to 125 °C at the trimmed code, at each corner (bold) and for its 
 
 The start-up senses node A of the core with an npn and injects current until the core conducts, then switches its injector off. Once settled, the injector carries under 0.01 nA. VREF stays within 0.05 % of its final value from 100 µs after vdda reaches 2.5 V for supply ramps from 10 µs to 10 ms.
 
-With the 18 pF filter on vref, a fast ramp no longer makes VREF overshoot. At tt with a 10 µs ramp, VREF rises without overshoot and is within 0.6 % of its final value at 19.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 17.7 µs at tt, 23.9 µs at ss_cold and 13.3 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (row startup_time in CI). The 18 pF filter on vref adds about 13 µs at tt and 21 µs at ss_cold to these times.
+With the 18 pF filter on vref, a fast ramp no longer makes VREF overshoot. At tt with a 10 µs ramp, VREF rises without overshoot and is within 0.6 % of its final value at 19.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 17.7 µs at tt, 23.9 µs at ss_cold and 13.3 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (row startup_time in CI). The 18 pF filter on vref adds about 13 µs at tt and 21 µs at ss_cold to these times (startup bench before and after the filter was added, `signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`, extracted core).
 
 ![Start-up after a 10 µs and a 10 ms supply ramp](startup.png)
 
