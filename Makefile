@@ -89,9 +89,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# signoff/pending is printed whatever the verdict, and a failed signoff run still fails the target
-test: pytest
+# signoff/pending is printed whatever pytest and the verdict say, and any failure still fails the target
+test: setup
 	@status=0; \
+	$(MAKE) --no-print-directory pytest || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	$(MAKE) --no-print-directory pending || status=1; \
 	exit $$status

@@ -24,7 +24,8 @@ xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
 xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
-option reltol=1e-4 method=gear
+* KLU is faster on this transient. It takes no nodeset and breaks .noise, and this run has neither.
+option reltol=1e-4 method=gear klu
 save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 * Cap the step at 50 ns. At 100 ns the solver stalls where the start-up inverter
 * switches, 4.7 us into the ramp at ss, 3.6 V, -40 C.

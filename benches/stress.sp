@@ -24,7 +24,8 @@ xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
 xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
-option reltol=1e-4 method=gear
+* KLU is faster on this transient. It takes no nodeset and breaks .noise, and this run has neither.
+option reltol=1e-4 method=gear klu
 
 * Keep every node, on a 50 us grid only, and take the settled state from the last point. A
 * fresh operating point can run for many minutes at ff_hot.

@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from dogleg_vref.measure import MeasureError, read_figures, read_operating_point
-from dogleg_vref.trim_map import bits
+from dogleg_vref.netlist import active_nets, read_definitions
+from dogleg_vref.trim_map import CENTER_CODE, bits
 
 # bench state window at code 16, and at a trimmed code
 WINDOW_CODE16 = (0.54, 0.66)
@@ -14,6 +15,8 @@ WINDOW_TRIMMED = (0.588, 0.612)
 INJECTOR_LIMIT = 10e-9
 
 INJECTOR = "@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]"
+TOP_CELL = "dogleg_vref"
+DUT = "xdut"
 
 # supply ramp and time held at each trim code
 RAMP = 10e-6
@@ -64,9 +67,26 @@ def bit_source(bit, codes, dvdd):
     return f"vbit{bit} bit{bit} 0 dc {levels[-1]:.6g} pwl({wave})"
 
 
-def circuit(corner, codes):
-    """The bench around the top level: supply ramp, trim drive and loads"""
-    sources = "\n".join(bit_source(bit, codes, corner.dvdd) for bit in range(4, -1, -1))
+def code_sources(dvdd, code=CENTER_CODE):
+    """Each bit from the code source vcode, dvdd for a 1 and 0 V for a 0, for a .dc sweep of the code"""
+    lines = [f"vcode code 0 dc {code}"]
+    for bit in range(4, -1, -1):
+        # the half code keeps each bit off the steps of floor()
+        weight = 1 << bit
+        lines.append(f"bbit{bit} bit{bit} 0 v={dvdd:.6g}*(floor((v(code) + 0.5)/{weight})"
+                     f" - 2*floor((v(code) + 0.5)/{2 * weight}))")
+    return "\n".join(lines)
+
+
+def circuit(corner, codes=None):
+    """The bench around the top level: supply ramp, trim drive and loads
+
+    With no codes the bits follow the code source vcode, which a .dc sweep can step.
+    """
+    if codes is None:
+        sources = code_sources(corner.dvdd)
+    else:
+        sources = "\n".join(bit_source(bit, codes, corner.dvdd) for bit in range(4, -1, -1))
     return f"""
 .include {corner.header}
 .include {corner.netlist}
@@ -121,7 +141,11 @@ def run_text(corner, name, text):
 def power_up(codes, keep_state=False, temp=TRIM_TEMP):
     """Control lines for a power-up through a sequence of trim codes, with state figures"""
     stop = len(codes) * HOLD
-    lines = [f"option temp={temp}"] if temp is not None else []
+
+    # KLU takes no nodeset and breaks .noise, and this run has neither
+    lines = ["option klu"]
+    if temp is not None:
+        lines.append(f"option temp={temp}")
     if keep_state:
         # keep every node on the hold grid only, for the nodesets of a later deck
         lines += ["option interp", f"save all {INJECTOR}", f"tran {HOLD / 2:.9g} {stop:.9g} 0 {STEP_LIMIT:.9g} uic"]
@@ -141,14 +165,34 @@ def power_up(codes, keep_state=False, temp=TRIM_TEMP):
     return "\n".join(lines)
 
 
-def nodesets(raw, point=-1):
-    """Nodeset lines for every circuit node at one point of a rawfile"""
+def active_nodes(corner):
+    """Nets of the top level where a transistor or an npn sits, as the rawfiles name them"""
+    top = corner.root / "spice" / "dogleg_vref.spice"
+    definitions = read_definitions([corner.netlist, top])
+    if TOP_CELL not in definitions:
+        raise MeasureError(f"{top} defines no {TOP_CELL}")
+    nets = active_nets(definitions, (DUT, definitions[TOP_CELL].ports, TOP_CELL))
+    return {net for net in nets if net.startswith(f"{DUT}.")}
+
+
+def nodesets(raw, point=-1, active=None):
+    """Nodeset lines for the circuit nodes at one point of a rawfile
+
+    Given the active nodes, a node inside the reference gets a nodeset only when it is one of
+    them. ngspice's time per Newton iteration under nodesets grows with their number (about
+    0.34 s for 3300 of them on the extracted core, against 3 ms without), and the nodes that
+    only resistors and capacitors touch follow the others in one linear step.
+    """
     lines = []
     for node, value in read_operating_point(raw, point).items():
         # skip device-internal nodes and the driven sources
         if "#" in node or node.startswith(("n.", "q.")) or node == "vdda" or node.startswith("bit"):
             continue
+        if active is not None and node.startswith(f"{DUT}.") and node not in active:
+            continue
         lines.append(f".nodeset v({node})={value:.9g}")
+    if active is not None and not any(line.startswith(f".nodeset v({DUT}.") for line in lines):
+        raise MeasureError(f"{raw} holds none of the reference's active nodes")
     return "\n".join(lines)
 
 

@@ -204,10 +204,10 @@ def main():
     corner = Corner()
 
     # whole circuit: the trim bench's code and sweep, with a noise run at 27 C
-    v_center, step, _ = trim.read_slope(corner)
-    code, measured = trim.choose_code(corner, v_center, step)
-    print(f"circuit: code {code}, VREF {measured[code]:.5f} V", flush=True)
-    table = trim.temperature_sweep(corner, code, measured[code], at_trim_temp=NOISE_LINES, options=".option sparse")
+    search = trim.search(corner)
+    code = search.code
+    print(f"circuit: code {code}, VREF {search.vrefs[code]:.5f} V", flush=True)
+    table = trim.temperature_sweep(corner, code, search.vrefs[code], at_trim_temp=NOISE_LINES, options=".option sparse")
     temps, circuit = table[:, 0], table[:, 1]
 
     # model at the same code

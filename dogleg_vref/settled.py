@@ -1,12 +1,13 @@
 """Deck benches started from a settled power-up"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
 from dogleg_vref.deck import WINDOW_CODE16, Corner, check_state, command, nodesets, power_up, run, run_text
 from dogleg_vref.measure import MeasureError
-from dogleg_vref.stress import logical_lines, read_netlist, read_text
+from dogleg_vref.netlist import logical_lines, read_netlist, read_text
 
 TOP_INCLUDE = ".include spice/dogleg_vref.spice"
 CODE = 16
@@ -85,12 +86,18 @@ def split_gate(top_text, amp_ports):
     amp_position = positions[amp_ports.index(AMP_PORT)]
     split = []
     amp_nodes = core_nodes = 0
+    named = re.compile(rf"(?<![\w.\[\]]){re.escape(net)}(?![\w.\[\]])")
     for words in body:
         positions = [] if words[0].startswith(".") else node_positions(words)
         if positions is None:
             if net in words:
                 raise MeasureError(f"cannot tell the nodes of {words[0]}, which names net {net}")
             positions = []
+
+        # a B-source expression or an .ic line would keep the unsplit net
+        for index, word in enumerate(words[1:], start=1):
+            if index not in positions and named.search(word):
+                raise MeasureError(f"{words[0]} names net {net} outside its nodes: {' '.join(words)}")
         words = list(words)
         for position in positions:
             if words[position] != net:

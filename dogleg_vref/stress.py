@@ -4,19 +4,18 @@ import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from dogleg_vref.deck import INJECTOR, INJECTOR_LIMIT, WINDOW_CODE16, command
 from dogleg_vref.measure import MeasureError, read_rawfile
+from dogleg_vref.netlist import leaves, read_definitions, read_netlist, read_text
 
 HV_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-GROUND = ("0", "gnd")
 LIMIT_V = 3.0
 TOP = Path("spice/dogleg_vref.spice")
 INSTANCE = "xdut"
 SHOWN = 5
-MAX_DEPTH = 20
 
 CELLS_FILE = "cells.spice"
 DECK_FILE = "run.sp"
@@ -27,13 +26,6 @@ PAIRS = ("vgs", "vgd", "vds")
 
 class StateError(MeasureError):
     pass
-
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    instances: list = field(default_factory=list)
 
 
 @dataclass
@@ -52,87 +44,6 @@ class Device:
         return abs(pairs[pair]), pair, pairs
 
 
-# netlist reading
-
-def read_text(path):
-    path = Path(path)
-    try:
-        return path.read_text()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.lower().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-
-        # ngspice takes ';' anywhere, and '$' after white space, as the start of a comment
-        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
-        if not line:
-            continue
-
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError("continuation line with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return [re.sub(r"\s*=\s*", "=", line) for line in lines]
-
-
-def instance_line(line):
-    words = [word for word in line.split() if "=" not in word and word != "params:"]
-    if len(words) < 2:
-        raise MeasureError(f"instance without a subcircuit: {line}")
-    return words[0], words[1:-1], words[-1]
-
-
-def read_netlist(text, source):
-    """Subcircuits of a netlist and the instances outside them"""
-    subckts, top, current, control = {}, [], None, False
-    for line in logical_lines(text):
-        words = line.split()
-        card = words[0]
-        if control or card == ".control":
-            control = card != ".endc"
-            continue
-        if card == ".subckt":
-            if len(words) < 2:
-                raise MeasureError(f"{source}: .subckt without a name")
-            if current is not None:
-                raise MeasureError(f"{source}: nested .subckt {words[1]} in {current.name}")
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word == "params:":
-                    break
-                ports.append(word)
-            current = Subckt(words[1], ports)
-        elif card == ".ends":
-            if current is None:
-                raise MeasureError(f"{source}: .ends outside a subcircuit")
-            subckts[current.name] = current
-            current = None
-        elif card.startswith("x"):
-            (current.instances if current else top).append(instance_line(line))
-    if current is not None:
-        raise MeasureError(f"{source}: .subckt {current.name} has no .ends")
-    return subckts, top
-
-
-def read_definitions(paths):
-    definitions = {}
-    for path in paths:
-        subckts, _ = read_netlist(read_text(path), path)
-        for name, subckt in subckts.items():
-            if name in definitions:
-                raise MeasureError(f"{path}: subcircuit {name} is defined twice")
-            definitions[name] = subckt
-    return definitions
-
-
 def top_instance(deck_path, name=INSTANCE):
     _, top = read_netlist(read_text(deck_path), deck_path)
     found = [instance for instance in top if instance[0] == name]
@@ -146,35 +57,13 @@ def top_instance(deck_path, name=INSTANCE):
 def flatten(definitions, instance):
     """hv devices under one top-level instance, with nets named as ngspice names them"""
     devices = []
-
-    def walk(path, nets, cell_name, depth):
-        if depth > MAX_DEPTH:
-            raise MeasureError(f"{path}: hierarchy deeper than {MAX_DEPTH}, recursive subcircuit?")
-        cell = definitions[cell_name]
-        if len(nets) != len(cell.ports):
-            raise MeasureError(f"{path}: {len(nets)} nets for the {len(cell.ports)} ports of {cell_name}")
-        mapping = dict(zip(cell.ports, nets))
-
-        def net(node):
-            if node in GROUND:
-                return "0"
-            return mapping.get(node, f"{path}.{node}")
-
-        for name, nodes, target in cell.instances:
-            child = f"{path}.{name}"
-            if target in HV_MODELS:
-                if len(nodes) != 4:
-                    raise MeasureError(f"{child}: {len(nodes)} nodes on {target}, expected d g s b")
-                devices.append(Device(child, target, [net(node) for node in nodes]))
-            elif target in definitions:
-                walk(child, [net(node) for node in nodes], target, depth + 1)
-
-    name, nodes, target = instance
-    if target not in definitions:
-        raise MeasureError(f"subcircuit {target} of {name} is not defined")
-    walk(name, ["0" if node in GROUND else node for node in nodes], target, 1)
+    for path, model, nets in leaves(definitions, instance):
+        if model in HV_MODELS:
+            if len(nets) != 4:
+                raise MeasureError(f"{path}: {len(nets)} nodes on {model}, expected d g s b")
+            devices.append(Device(path, model, nets))
     if not devices:
-        raise MeasureError(f"no sg13_hv_nmos or sg13_hv_pmos device under {name}")
+        raise MeasureError(f"no sg13_hv_nmos or sg13_hv_pmos device under {instance[0]}")
     return devices
 
 

@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from dogleg_vref.measure import MeasureError
+from dogleg_vref.netlist import logical_lines
 from dogleg_vref.settled import split_gate
-from dogleg_vref.stress import logical_lines
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -49,3 +49,18 @@ def test_split_without_the_amplifier_raises():
         split_gate(top, AMP_PORTS)
     with pytest.raises(MeasureError, match="ports named gate"):
         split_gate((ROOT / "spice" / "dogleg_vref.spice").read_text(), ["vdda", "vssa", "out"])
+
+
+@pytest.mark.parametrize("line", ["bsense sense vssa v=v(gate)*0.5", ".ic v(gate)=1.9", ".nodeset v(gate)=1.9"])
+def test_gate_outside_the_nodes_of_a_line_raises(line):
+    top = (ROOT / "spice" / "dogleg_vref.spice").read_text().replace("\n.ends", f"\n{line}\n.ends", 1)
+    assert line in top
+    with pytest.raises(MeasureError, match="names net gate outside its nodes"):
+        split_gate(top, AMP_PORTS)
+
+
+def test_names_that_contain_the_net_are_left_alone():
+    top = (ROOT / "spice" / "dogleg_vref.spice").read_text().replace(
+        "\n.ends", "\nbsense sense vssa v=v(gate_sense)*0.5+v(xamp.gate)\n.ends", 1)
+    net, derived = split_gate(top, AMP_PORTS)
+    assert net == "gate" and "v=v(gate_sense)*0.5+v(xamp.gate)" in derived

@@ -6,6 +6,7 @@ import pytest
 
 from dogleg_vref.deck import nodesets
 from dogleg_vref.measure import MeasureError, read_operating_point
+from dogleg_vref.netlist import active_nets, read_definitions
 
 CASES = Path(__file__).parent / "cases"
 
@@ -29,3 +30,22 @@ def test_nodesets_skip_sources_and_device_nodes():
 def test_broken_rawfile_raises(name):
     with pytest.raises(MeasureError):
         read_operating_point(CASES / name)
+
+
+def test_active_nets_leave_out_resistor_and_capacitor_nodes():
+    definitions = read_definitions([CASES / "nodes_cells.spice", CASES / "nodes_top.spice"])
+    active = active_nets(definitions, ("xdut", ["vdda", "0", "vref"], "ref"))
+    print("active nets:", sorted(active))
+    assert active == {"vdda", "vref", "0", "xdut.gate"}
+
+
+def test_nodesets_only_on_active_nodes():
+    lines = nodesets(CASES / "op_nodes.raw", active={"xdut.gate"}).splitlines()
+    print("\n".join(lines))
+    assert lines == [".nodeset v(vref)=0.6", ".nodeset v(xdut.gate)=1.2", ".nodeset v(xcload.1)=0.6"]
+    assert len(nodesets(CASES / "op_nodes.raw").splitlines()) == 6
+
+
+def test_nodesets_with_no_active_node_in_the_rawfile_raise():
+    with pytest.raises(MeasureError, match="none of the reference's active nodes"):
+        nodesets(CASES / "op_nodes.raw", active={"xdut.absent"})

@@ -8,8 +8,8 @@ import pytest
 
 from dogleg_vref import stress
 from dogleg_vref.measure import MeasureError
-from dogleg_vref.stress import (Device, StateError, check, device_stress, flatten, logical_lines, main,
-                                node_voltages, read_definitions, read_netlist, read_raw, top_instance)
+from dogleg_vref.netlist import logical_lines, read_definitions, read_netlist
+from dogleg_vref.stress import Device, StateError, check, device_stress, flatten, main, node_voltages, read_raw, top_instance
 
 CASES = Path(__file__).parent / "cases"
 TOP = CASES / "stress_top.spice"

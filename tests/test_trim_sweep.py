@@ -40,3 +40,20 @@ def test_vector_shorter_than_the_sweep_raises(name):
         sweep_table(paths(), {**COUNTS, name: 1}, V_OPERATING)
     with pytest.raises(MeasureError, match=name):
         sweep_table(paths(), {key: value for key, value in COUNTS.items() if key != name}, V_OPERATING)
+
+
+def test_injector_above_limit_at_the_first_point_of_the_hot_half_raises():
+    # the hot half's 27 C point is solved afresh from the nodesets, so it is checked too
+    with pytest.raises(MeasureError, match="1.23e-08 A at 27 C"):
+        sweep_table(paths("trim_sweep_hot_leak_first.txt"), COUNTS, V_OPERATING)
+
+
+def test_vref_off_its_window_inside_the_sweep_raises(tmp_path):
+    # a point that a sweep solved on another balance of the circuit
+    lines = (CASES / "trim_sweep_hot.txt").read_text().splitlines()
+    words = lines[6].split()
+    words[1] = "5.6900000000e-01"
+    lines[6] = " " + "  ".join(words) + " "
+    (tmp_path / "hot.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="VREF 0.5690 V at 69 C is outside 0.5880 to 0.6120 V"):
+        sweep_table({"cold": CASES / "trim_sweep_cold.txt", "hot": tmp_path / "hot.txt"}, COUNTS, V_OPERATING)

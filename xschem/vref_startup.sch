@@ -21,8 +21,10 @@ T {low rail lr, 0.7 to 1 V, keeps every
 gate under 3.0 V. W/L 1/8 holds it
 there on the 0.3 uA of RL} 330 380 0 0 0.2 0.2 {}
 T {sense mirror diode} 790 135 0 0 0.2 0.2 {}
-T {cascode keeps vdda off QS,
-whose collector sits at 0.1 to 0.2 V} 830 270 0 0 0.2 0.2 {}
+T {cascode keeps vdda off QS, whose
+collector sits at 93 mV (ss_cold) to 0.2 V
+(ff_hot) settled, so QS is saturated at
+ss_cold (base-collector forward 0.63 V)} 830 270 0 0 0.2 0.2 {}
 T {one device against
 the eight of Q1} 800 430 0 0 0.2 0.2 {}
 T {sense copy, 1:1} 1280 100 0 0 0.2 0.2 {}

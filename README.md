@@ -57,7 +57,7 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make
 
 The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Its planted fault `npn_ties_missing` is caught by lu_b_violations.
 
-The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector is needed, and both faults show it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stay dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time. That run, and the counts of dead samples above, were made before the start-up rail was lowered to 0.3 µA and the filter was added, and they have not been repeated since. The two release-only patches were regenerated on the new rail and apply, but they have not been planted on it.
+The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector was needed with the 1.58 µA start-up rail, and both faults showed it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stayed dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. Neither fault has been planted since the rail was lowered to 0.3 µA and the filter was added, so these counts, and the release run below that caught both, are from the older circuit. The two patches were regenerated on the new rail and apply, and the next release run plants them again. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone of the older circuit planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time.
 
 `make test` in a fresh clone took 26 min 52 s of wall time and 180.1 min of CPU (10,805 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 1365 s for its rows and 213 s for its two faults that CI plants. That is under the 30-minute aim, and 0.1 CPU minute over the 180 CPU minutes that a 2-core machine needs to finish inside CI's 120 minutes. The runs before the cuts of `doc/runs/bench_times.txt` took 35 min 7 s and 246 CPU minutes.
 

@@ -147,6 +147,8 @@ A plain operating point of this circuit can run for minutes in gmin and source s
 3. Write the last point with `set filetype=ascii` and `write`, and put a `.nodeset` on every circuit node of the reference from it. Leave out device-internal nodes and the nodes that your sources drive.
 4. Run your DC, AC or noise analysis with those nodesets, so that its own operating point starts from the settled state.
 
+A nodeset on every node makes each Newton iteration of that operating point slow, about 0.34 s on the extracted core against 3 ms without nodesets. The trim bench puts nodesets only on the nets where a transistor or an npn sits (`active_nodes` in `dogleg_vref/deck.py`), which solves its operating points about 15 times faster. A sweep from that start can step onto another balance of the first-release amplifier, as the line bench's supply sweep did at tt and -40 °C (`doc/notes/nodeset-cost.md`), so check VREF at every point of a sweep. KLU (`option klu`) is faster on the ramped power-up, but it takes no nodeset.
+
 `dogleg_vref/settled.py` and `dogleg_vref/deck.py` do exactly this for the benches (`power_up` with `keep_state=True`, then `nodesets`), and `python3 -m dogleg_vref.settled DECK` runs a deck that instantiates the reference as `xdut`. For a transient of your whole circuit, ramp the supply with `uic` and the same step limit, and the reference starts by itself.
 
 For a `.noise` analysis, keep the Sparse solver (`.option sparse`), because KLU gives wrong `.noise` results. If you simulate the extracted core, use the netlist that `make extracted` writes (`build/extracted/vref_core_sim.spice`), which sets `selft=0` on every npn13G2 as the schematic does (`doc/notes/extracted-core-netlist.md`).
