@@ -63,24 +63,24 @@ The planted faults of the whole circuit are `startup_sense_grounded`, caught by 
 
 The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. A folded amplifier with an independent bias, which would raise the loop gain above 97 dB and the lowest PSRR to about 52 dB, is drawn up in `doc/notes/folded-amplifier-candidate.txt` but is not in the product, because its operating points do not converge at ss_cold and 125 °C (`doc/notes/folded-amplifier-convergence.md`). It and the rows and runs that wait for it are listed in `signoff/pending`, which `make test` prints. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`, on the schematic view), and the review of the plan in `doc/design_review.rst`.
 
-The CPU time (user and system) of each bench at the typical corner, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 8` on the build of the last CI run (extracted core, with the filter and the 0.3 µA rail), is given below. The vbe bench, which no row uses, was not timed again, and its line is from the earlier build. `signoff sim` runs every row of a bench at the corner it is given, so trim includes its 20 mismatch samples and startup its 20 samples at both ramps, which `signoff run` makes at ss_cold only.
+The CPU time (user and system) of each bench at the typical corner, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 8` on the build of this release (extracted core), is given below. `signoff sim` runs every row of a bench at the corner it is given, so trim includes its 20 mismatch samples and startup its 20 samples at both ramps, which `signoff run` makes at ss_cold only. The trim bench powers each sample up once at code 16 and reads every code and temperature from operating points (`doc/runs/trim_ops_tt.txt` compares its figures with the earlier bench, which took 1838 CPU s at tt). The startup bench's 10 ms ramps set its time: the step is capped at 0.5 µs, because the core turns on within about 30 µs near 1.43 V and 10 µs steps stall there, so each such run takes about 20,400 time points (`doc/runs/bench_times.txt` records the step caps that were tried). KLU cut that bench from 3869 to 3418 CPU s.
 
 | Bench | Runs | CPU (s) | Wall (s) |
 |---|---|---|---|
-| power_up | 1 | 28 | 28 |
-| trim | 21 | 1838 | 269 |
-| line | 2 | 133 | 83 |
-| psrr | 1 | 44 | 43 |
-| loop | 1 | 47 | 47 |
-| startup | 43 | 3869 | 555 |
-| stress | 1 | 14 | 13 |
-| supply | 1 | 45 | 45 |
-| noise | 1 | 39 | 38 |
-| codes | 1 | 30 | 29 |
-| trim_ratio | 1 | 4 | 4 |
+| power_up | 1 | 22 | 21 |
+| trim | 21 | 430 | 62 |
+| line | 2 | 90 | 52 |
+| psrr | 1 | 23 | 23 |
+| loop | 1 | 36 | 36 |
+| startup | 43 | 3418 | 485 |
+| stress | 1 | 11 | 10 |
+| supply | 1 | 24 | 24 |
+| noise | 1 | 25 | 24 |
+| codes | 1 | 21 | 20 |
+| trim_ratio | 1 | 3 | 2 |
 | vbe | 1 | 1 | 1 |
-| model | 1 | 128 | 127 |
-| core (`signoff/vref_core.toml`) | 1 | 5 | 4 |
+| model | 1 | 29 | 29 |
+| core (`signoff/vref_core.toml`) | 1 | 4 | 3 |
 
 ## The model
 

@@ -94,7 +94,14 @@ VREF from -40 to 125 °C at the trimmed code, at each corner (bold) and for its 
 
 The start-up senses node A of the core with an npn and injects current until the core conducts, then switches its injector off. Once settled, the injector carries under 0.01 nA. VREF stays within 0.05 % of its final value from 100 µs after vdda reaches 2.5 V for supply ramps from 10 µs to 10 ms.
 
-With the 18 pF filter on vref, a fast ramp no longer makes VREF overshoot. At tt with a 10 µs ramp, VREF rises without overshoot and is within 0.6 % of its final value at 19.5 µs. With a 10 ms ramp, VREF appears when vdda reaches about 1.2 V and reaches its final value at about 1.46 V, with 0.7 % of overshoot. The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 17.7 µs at tt, 23.9 µs at ss_cold and 13.3 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (row startup_time in CI). The 18 pF filter on vref adds about 13 µs at tt and 21 µs at ss_cold to these times (startup bench before and after the filter was added, `signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`, extracted core).
+VREF can rise above its final value during the ramp. The startup bench prints the highest VREF of the run above the final value as overshoot_pct (extracted core, `signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`):
+
+| Ramp | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 10 µs | 0.000002 % | 0.000001 % | 4.03 % (0.625 V) |
+| 10 ms | 0.69 % | 2.23 % | 0.017 % |
+
+On the 10 µs ramp at ff_hot, VREF peaks near 0.625 V before it settles to 0.601 V, and it is inside 0.1 % of its final value 13.3 µs after vdda reaches 2.5 V. On the 10 ms ramp, VREF passes 0.1 V when vdda reaches 1.18 V at tt, 1.42 V at ss_cold and 0.80 V at ff_hot, and it peaks when vdda is at 1.46 V (tt) and 1.54 V (ss_cold), well before vdda reaches 2.5 V. At ff_hot its small overshoot is the line sensitivity at the end of the ramp (3.6 V). The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 17.7 µs at tt, 23.9 µs at ss_cold and 13.3 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (row startup_time in CI). The 18 pF filter on vref adds about 13 µs at tt and 21 µs at ss_cold to these times (startup bench before and after the filter was added, `signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`, extracted core).
 
 ![Start-up after a 10 µs and a 10 ms supply ramp](startup.png)
 
