@@ -138,12 +138,12 @@ def run_text(corner, name, text):
     return read_figures(result.stdout)
 
 
-def power_up(codes, keep_state=False, temp=TRIM_TEMP):
+def power_up(codes, keep_state=False, temp=TRIM_TEMP, klu=True):
     """Control lines for a power-up through a sequence of trim codes, with state figures"""
     stop = len(codes) * HOLD
 
     # KLU takes no nodeset and breaks .noise, and this run has neither
-    lines = ["option klu"]
+    lines = ["option klu"] if klu else []
     if temp is not None:
         lines.append(f"option temp={temp}")
     if keep_state:

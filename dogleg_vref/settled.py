@@ -146,8 +146,10 @@ def main(argv=None):
     corner = Corner()
     top = corner.root / "spice" / "dogleg_vref.spice"
 
-    # settle the reference at the corner and keep its state
-    figures = run(corner, "settle", [CODE], power_up([CODE], keep_state=True, temp=None))
+    # Settle the reference at the corner and keep its state, with the default solver. A KLU
+    # power-up moved the nodesets by 1e-8 V, and the line bench's operating point at ss_cold and
+    # 125 C then ran on through dynamic and true gmin stepping for over ten minutes.
+    figures = run(corner, "settle", [CODE], power_up([CODE], keep_state=True, temp=None, klu=False))
     check_state(figures, f"code{CODE}", WINDOW_CODE16)
     start = nodesets(corner.folder / "power_up.raw")
 
