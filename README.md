@@ -69,14 +69,14 @@ The CPU time (user and system) of each bench at the typical corner, from `/usr/b
 |---|---|---|---|
 | power_up | 1 | 22 | 21 |
 | trim | 21 | 430 | 62 |
-| line | 2 | 90 | 52 |
-| psrr | 1 | 23 | 23 |
-| loop | 1 | 36 | 36 |
+| line | 2 | 144 | 89 |
+| psrr | 1 | 38 | 38 |
+| loop | 1 | 46 | 46 |
 | startup | 43 | 3418 | 485 |
 | stress | 1 | 11 | 10 |
 | supply | 1 | 24 | 24 |
-| noise | 1 | 25 | 24 |
-| codes | 1 | 21 | 20 |
+| noise | 1 | 34 | 33 |
+| codes | 1 | 28 | 27 |
 | trim_ratio | 1 | 3 | 2 |
 | vbe | 1 | 1 | 1 |
 | model | 1 | 29 | 29 |
