@@ -51,7 +51,7 @@ Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -
 | Output noise density at 1 kHz | 0.66 | 0.76 | 0.90 | µV/√Hz | 1 or less (stretch) | extracted core, CI |
 | Largest VREF error from 100 µs after vdda reaches 2.5 V to the end of the run, 10 µs and 10 ms ramps | 0 | | 0.041 | % | 1 or less | extracted core, CI |
 | Settling time from vdda at 2.5 V to VREF within 0.1 %, 10 µs ramp (0 on the 10 ms ramp) | 13.3 | 17.7 | 23.9 | µs | 50 or less | extracted core, CI |
-| Largest VREF error from 100 µs after vdda reaches 2.5 V, 20 mismatch samples at ss_cold, both ramps | 0 | | 0.00001 | % | 1 or less | extracted core, CI |
+| Largest VREF error from 100 µs after vdda reaches 2.5 V, 20 mismatch samples at ss_cold, both ramps | 0 | | 0.0000007 | % | 1 or less | extracted core, CI |
 | Start-up injector current once settled, 125 °C | 0.0034 | 0.0054 | 0.0080 | nA | under 10 | extracted core, CI |
 | Supply current (tt at 3.3 V, ss_cold at 2.5 V, ff_hot at 3.6 V) | 29.2 | 32.7 | 36.0 | µA | 40 or less, at tt | extracted core, CI (Typ), `doc/runs/supply_corners.txt` (Min, Max) |
 | Trim step between neighbouring codes, all 32 codes | 0.639 | | 0.657 | % | 0.62 to 0.66 | extracted core, CI |
