@@ -181,7 +181,7 @@ def nodesets(raw, point=-1, active=None):
     Given the active nodes, a node inside the reference gets a nodeset only when it is one of
     them. ngspice's time per Newton iteration under nodesets grows with their number (about
     0.34 s for 3300 of them on the extracted core, against 3 ms without), and the nodes that
-    only resistors and capacitors touch follow the others in one linear step.
+    only resistors and capacitors touch follow the others in a nearly linear step.
     """
     lines = []
     for node, value in read_operating_point(raw, point).items():

@@ -11,7 +11,7 @@ GROUND = ("0", "gnd")
 MAX_DEPTH = 20
 
 # Resistor and capacitor terminals alone do not need a starting value, because a Newton
-# step through them is linear.
+# step through them is nearly linear.
 PASSIVE_MODELS = frozenset({"rppd", "cap_cmim"})
 
 

@@ -76,7 +76,7 @@ def sweep_lines(label, source, sweep, vectors):
     return lines
 
 
-def read_half(path, figures, label, sweep, vectors, window):
+def read_half(path, figures, label, sweep, vectors, limits):
     """One half's table as scale and vector columns, with VREF and the injector checked on every row"""
     path = Path(path)
 
@@ -100,7 +100,7 @@ def read_half(path, figures, label, sweep, vectors, window):
 
     # VREF inside its window and the injector off at every point
     for point, vref in zip(scale, table[:, 1 + vectors.index(VREF)]):
-        low, high = window(point)
+        low, high = limits(point)
         if not low < vref < high:
             raise MeasureError(f"VREF {vref:.4f} V at {PLACES[label].format(point)} is outside {low:.4f} to {high:.4f} V")
     inject = table[:, 1 + vectors.index(INJECT)]
@@ -111,11 +111,11 @@ def read_half(path, figures, label, sweep, vectors, window):
     return table
 
 
-def read_halves(paths, figures, halves, vectors, v_start, window):
+def read_halves(paths, figures, halves, vectors, v_start, limits):
     """Both halves, each starting at the state v_start, joined in rising order of the scale"""
     tables = []
     for label, sweep in halves:
-        table = read_half(paths[label], figures, label, sweep, vectors, window)
+        table = read_half(paths[label], figures, label, sweep, vectors, limits)
         if abs(table[0, 1] - v_start) > SWEEP_MATCH:
             raise MeasureError(f"sweep {label} starts at {table[0, 1]:.5f} V, away from {v_start:.5f} V")
         tables.append(table)
@@ -172,6 +172,8 @@ def settle(corner):
 
 
 def start(corner, options=""):
+    # Nodesets only on the active nets, because each one slows every Newton iteration
+    # (doc/notes/nodeset-cost.md).
     return f"{options}\n{nodesets(corner.folder / 'power_up.raw', active=active_nodes(corner))}"
 
 
