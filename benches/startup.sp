@@ -36,7 +36,10 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 * KLU is faster on this transient. It takes no nodeset and breaks .noise, and this run has neither.
-option reltol=1e-4 method=gear klu
+* trtol=1 holds the truncation error to reltol itself. With the default of 7, steps of 0.15 to 0.2 us
+* ran into the edges of a start-up that released and re-armed 13 times near 1.08 V (folded amplifier,
+* ff_hot), Newton diverged there, and every shorter retry met the same NaN.
+option reltol=1e-4 method=gear klu trtol=1
 save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 tran $&step_max $&t_end uic
 

@@ -145,7 +145,7 @@ The output noise integrated from 1 Hz to 1 MHz at 27 °C is 121 to 126 µV rms (
 
 ## Simulating it in your circuit
 
-Include `spice/dogleg_vref.spice` and the netlists of the five cells (`make netlists extracted` writes them to `build/xschem/` and `build/extracted/`). The kit's ngspice models need the PSP, r3_cmc and mosvar OSDI modules. The benches use `option reltol=1e-4 method=gear`.
+Include `spice/dogleg_vref.spice` and the netlists of the five cells (`make netlists extracted` writes them to `build/xschem/` and `build/extracted/`). The kit's ngspice models need the PSP, r3_cmc and mosvar OSDI modules. The benches use `option reltol=1e-4 method=gear`. The startup bench also sets `trtol=1`, which keeps the steps short across the start-up's edges on a slow ramp (`doc/notes/ramp-step-stalls.md`).
 
 A plain operating point of this circuit can run for minutes in gmin and source stepping, or end in a false state of the npn model, because the r3_cmc resistor model returns NaN from a first iteration far from the solution and the start-up nodes carry only nanoamperes (`doc/notes/operating-points.md`). The benches avoid it with a settled start, and you should do the same:
 
