@@ -16,6 +16,8 @@ Every figure below comes from `signoff sim signoff/dogleg_vref.toml BENCH --corn
 | 4 | bias as an NMOS beta multiplier (K = 8) with a trickle start | 18 iterations at ff_hot. Loop gain 128.6, 130.0 and 117.2 dB, phase margin 73.1, 74.7 and 72.1 deg. DC PSRR 96.9, 99.7 and 71.8 dB. Lowest PSRR from 1 Hz to 10 MHz 34.2, 35.0 and 34.0 dB, and 51.9, 52.9 and 51.7 dB with 18 pF of cap_cmim on vref. Supply 26.4 uA at tt (with the first start-up rail). Noise at 1 kHz 0.646, 0.570 and 0.781 uV/rtHz. The line bench's down sweep at tt and -40 C stalled from its first step. The 10 ms start-up ramp stopped with "timestep too small" at tt and ff_hot. |
 | 5 | second stage 10/0.5 um at 1.5 uA, with the 0.3 uA start-up rail and vref_filter | loop gain 111.1, 115.4 and 97.6 dB, phase margin 74.3, 75.3 and 73.5 deg, settling 25.4, 31.7 and 20.1 us on the 10 us ramp. The line run at tt and -40 C now finishes (0.028 mV), but the operating point at ss_cold and 125 C does not converge in 8 minutes, even with 1000 Newton iterations allowed. With rshunt (1e12 and 1e10 Ohm) it converges to false states at 0.527 and 0.537 V. The 10 ms ramp at ff_hot stops with "timestep too small" at 3.0 ms in a core npn. |
 
+The stop of attempt 5 on the 10 ms ramp at ff_hot was the solver's, and the startup bench now finishes that run (`ramp-step-stalls.md`). In it the candidate's start-up releases and re-arms 13 times while vdda rises from 1.071 to 1.089 V, before it stays released, where the first-release amplifier's start-up releases for good at 0.81 V.
+
 ## Cause, as far as it is known
 
 The same ff_hot operating point converges in 21 iterations when the amplifier is replaced by an ideal gain of 1e5, and in 18 with the first-release amplifier. Replacing the bias lines, the cascode line, the tail, the sinks or the second stage of the candidate one at a time by ideal sources at their solved values left it at 146 iterations, while the change from an npn to a MOS bias removed it at that corner. The nodesets cover only circuit nodes, so every device-internal node (the npn's internal collector, the PSP internal nodes) starts at zero, and the candidate's loop gain of 100 to 130 dB then seems to turn those first iterations into large swings of the high-impedance nodes. That is not proven.
