@@ -25,7 +25,9 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 * KLU is faster on this transient. It takes no nodeset and breaks .noise, and this run has neither.
-option reltol=1e-4 method=gear klu
+* trtol=1 shortens the steps ahead of the start-up's edges, where longer steps met a
+* Newton divergence (benches/startup.sp)
+option reltol=1e-4 method=gear klu trtol=1
 
 * Keep every node, on a 50 us grid only, and take the settled state from the last point. A
 * fresh operating point can run for many minutes at ff_hot.

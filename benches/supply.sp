@@ -25,7 +25,9 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 * KLU is faster on this transient. It takes no nodeset and breaks .noise, and this run has neither.
-option reltol=1e-4 method=gear klu
+* trtol=1 shortens the steps ahead of the start-up's edges, where longer steps met a
+* Newton divergence (benches/startup.sp)
+option reltol=1e-4 method=gear klu trtol=1
 save v(vref) i(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 * Cap the step at 50 ns. At 100 ns the solver stalls where the start-up inverter
 * switches, 4.7 us into the ramp at ss, 3.6 V, -40 C.
