@@ -119,6 +119,7 @@ def deck(corner, loop_path, center, step, points, start):
         f"dc vindex 0 {5 * points} 1",
         "set filetype=ascii",
         "write open_loop.raw",
+        "quit",
     ])
     return f"* dogleg_vref open-loop DC transfer at code 16\n{text}\n{start}\n.control\n{control}\n.endc\n.end\n"
 
