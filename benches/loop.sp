@@ -33,7 +33,11 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 
+* Each analysis here solves its own operating point from the nodesets. No optran or
+* transient may come first, because AC after a pseudo-transient saw another linearization.
+
 * check the operating point
+echo "solving op"
 op
 set op_plot = $curplot
 let vref_op = v(vref)
@@ -43,10 +47,12 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
   * voltage injection, then current injection
+  echo "solving ac_voltage"
   ac dec 20 0.1 1g
   set voltage_plot = $curplot
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
+  echo "solving ac_current"
   ac dec 20 0.1 1g
   let voltage_ratio = -{$voltage_plot}.v(gate_amp)/{$voltage_plot}.v(gate_core)
   let current_through = -i(vprobe)

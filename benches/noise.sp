@@ -30,7 +30,11 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids] onoise_spectrum
 
+* Each analysis here solves its own operating point from the nodesets. No optran or
+* transient may come first, because AC after a pseudo-transient saw another linearization.
+
 * check the operating point
+echo "solving op"
 op
 set op_plot = $curplot
 let vref_op = v(vref)
@@ -40,6 +44,7 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
   * density at 1 kHz, the 31st point of the sweep
+  echo "solving noise"
   noise v(vref) vdda dec 10 1 1meg
   setplot noise1
   let vn_1k = 0

@@ -27,7 +27,11 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 
+* Each analysis here solves its own operating point from the nodesets. No optran or
+* transient may come first, because AC after a pseudo-transient saw another linearization.
+
 * check the operating point
+echo "solving op"
 op
 set op_plot = $curplot
 let vref_op = v(vref)
@@ -37,6 +41,7 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
   * rejection at 1 Hz and 1 kHz, and its lowest from 1 Hz to 10 MHz
+  echo "solving ac"
   ac dec 20 0.1 10meg
   let rejection = -db(v(vref)/v(vdda))
   let rejection_1 = 0

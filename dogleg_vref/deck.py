@@ -1,6 +1,7 @@
 """ngspice decks for the command benches"""
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -26,6 +27,19 @@ SETTLED = 5e-6
 TRIM_TEMP = 27
 
 SOLVER = "option reltol=1e-4 method=gear"
+
+# Newton from the nodesets first, then in place of gmin and source stepping a 200 us
+# pseudo-transient that ramps every source up from zero over its whole run. Without the ramp it
+# starts from the failed Newton iterate, and a shorter ramp's raised cosine runs on past its end
+# and leaves the sources at zero (doc/notes/pseudo-transient-fallback.md). Give it to DC analyses
+# only, because an AC run after a pseudo-transient saw another linearization.
+PSEUDO_TRANSIENT = "optran 1 0 0 50n 200u 200u"
+
+# A deck labels each analysis with the line `solving LABEL` just before it. ngspice prints one
+# "Doing analysis" line per analysis, and a note for each fallback after a failed Newton solve.
+LABEL = re.compile(r"^solving (\w+)\s*$")
+ANALYSIS = "Doing analysis at TEMP"
+STEPPING = re.compile(r"\b(?:Starting (?:\w+ )?(?:gmin|source) stepping|Transient op started)\b", re.IGNORECASE)
 
 # Longer steps stall the solver where the start-up inverter switches during the ramp.
 STEP_LIMIT = 50e-9
@@ -115,27 +129,81 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(corner, name, codes, control, start=""):
+def run(corner, name, codes, control, start="", labelled=False):
     """Run one deck in the corner's folder and return its figures"""
     return run_text(corner, name, f"* dogleg_vref {name}\n{circuit(corner, codes)}\n{start}\n.control\n{SOLVER}\n"
-                                  f"{control}\n.endc\n.end\n")
+                                  f"{control}\n.endc\n.end\n", labelled)
 
 
-def run_text(corner, name, text):
-    """Run a whole deck in the corner's folder and return its figures"""
+def run_text(corner, name, text, labelled=False):
+    """Run a whole deck in the corner's folder and return its figures
+
+    The fallbacks that each labelled analysis needed are printed as LABEL_steps. A labelled deck
+    must label at least one analysis.
+    """
     deck = corner.folder / f"{name}.sp"
     deck.write_text(text)
     write_spiceinit(corner.folder)
 
+    # ngspice writes its notes to stderr, so its stdout is line-buffered to keep them in order
     print(f"running {deck.name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, capture_output=True, text=True)
-    (corner.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    try:
+        result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise MeasureError(f"cannot run ngspice on {deck.name}: {error}") from error
+    log = result.stdout
+    (corner.folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode})")
-    for line in (result.stdout + result.stderr).splitlines():
+    for line in log.splitlines():
         if line.lower().startswith("error") or "timestep too small" in line.lower():
             raise MeasureError(f"{deck.name}: {line.strip()}")
-    return read_figures(result.stdout)
+
+    steps = solver_steps(log)
+    if labelled and not steps:
+        raise MeasureError(f"{name}.log labels no analysis")
+    for label, count in steps.items():
+        print(f"{label}_steps = {count}", flush=True)
+    return read_figures(log)
+
+
+def solver_steps(log):
+    """Fallbacks after a failed Newton solve in each labelled analysis of a log
+
+    A log without labels gives none. Once a log has labels, every analysis in it must follow a
+    label of its own, and a fallback before the first label is an error.
+    """
+    steps = {}
+    analyses = {}
+    label = None
+    unlabelled = 0
+    for line in log.splitlines():
+        match = LABEL.match(line.strip())
+        if match:
+            label = match.group(1)
+            if label in steps:
+                raise MeasureError(f"analysis label {label} appears twice in the log")
+            steps[label] = 0
+            analyses[label] = 0
+        elif ANALYSIS in line:
+            if label is None:
+                unlabelled += 1
+            else:
+                analyses[label] += 1
+        elif STEPPING.search(line):
+            if label is None:
+                unlabelled += 1
+            else:
+                steps[label] += 1
+    if not steps:
+        return {}
+    if unlabelled:
+        raise MeasureError(f"{unlabelled} analyses or fallbacks come before the first label in the log")
+    for label, count in analyses.items():
+        if count != 1:
+            raise MeasureError(f"label {label} is followed by {count} analyses, expected 1")
+    return steps
 
 
 def power_up(codes, keep_state=False, temp=TRIM_TEMP, klu=True):

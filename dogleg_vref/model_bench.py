@@ -17,6 +17,7 @@ CHIP_SEEDS = {"npn": 11, "resistor": 12, "mirror": 13, "amplifier": 14}
 NOISE_BAND = (1.0, 1e6)
 NOISE_POINT = 1e3
 NOISE_LINES = "\n".join([
+    'echo "solving noise"',
     "noise v(vref) vdda dec 10 1 1meg 1",
     "set filetype=ascii",
     "setplot noise1",

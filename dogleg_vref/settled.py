@@ -171,7 +171,7 @@ def main(argv=None):
         raise MeasureError(f"{args.deck} has no line {TOP_INCLUDE!r} to replace")
     body = body.replace(TOP_INCLUDE, f".include {top}")
     text = f"{title}\n.include {corner.header}\n.include {corner.netlist}\n{start}\n{body}"
-    figures = run_text(corner, args.deck.stem, text)
+    figures = run_text(corner, args.deck.stem, text, labelled=True)
     for name, value in figures.items():
         print(f"{name} = {value:.9g}")
 

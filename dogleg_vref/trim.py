@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from dogleg_vref import trim_map
-from dogleg_vref.deck import (INJECTOR, INJECTOR_LIMIT, TRIM_TEMP, WINDOW_CODE16, WINDOW_TRIMMED, Corner,
-                              active_nodes, check_state, command, nodesets, power_up, run)
+from dogleg_vref.deck import (INJECTOR, INJECTOR_LIMIT, PSEUDO_TRANSIENT, TRIM_TEMP, WINDOW_CODE16, WINDOW_TRIMMED,
+                              Corner, active_nodes, check_state, command, nodesets, power_up, run)
 from dogleg_vref.measure import MeasureError, box_tc_ppm, figure, read_table
 
 TARGET = 0.600
@@ -69,7 +69,7 @@ def sweep_points(sweep):
 def sweep_lines(label, source, sweep, vectors):
     """One half of a .dc sweep, with the length of each saved vector and its table"""
     first, last, step = sweep
-    lines = [f"dc {source} {first:g} {last:g} {step:g}"]
+    lines = [f'echo "solving sweep_{label}"', f"dc {source} {first:g} {last:g} {step:g}"]
     for name, vector in vectors:
         lines += [f"let {name}_{label} = length({vector})", f'echo "{name}_{label} = $&{name}_{label}"']
     lines.append(f"wrdata sweep_{label}.txt {' '.join(vector for _, vector in vectors)}")
@@ -183,9 +183,10 @@ def read_codes(corner, v_power):
     control = "\n".join([
         f"option temp={TRIM_TEMP}",
         f"save {save}",
+        PSEUDO_TRANSIENT,
         *(line for label, sweep in CODE_HALVES for line in sweep_lines(label, "vcode", sweep, CODE_VECTORS)),
     ])
-    figures = run(corner, "trim_codes", None, control, start=start(corner))
+    figures = run(corner, "trim_codes", None, control, start=start(corner), labelled=True)
     return code_table({label: corner.folder / f"sweep_{label}.txt" for label, _ in CODE_HALVES}, figures,
                       v_power, corner.dvdd)
 
@@ -202,20 +203,27 @@ def search(corner):
 
 
 def temperature_sweep(corner, code, v_trimmed, at_trim_temp="", options=""):
-    """VREF from -40 to 125 C at the chosen code, with other analyses at 27 C if asked"""
+    """VREF from -40 to 125 C at the chosen code, with other analyses at 27 C if asked
+
+    Other analyses at 27 C (an AC or noise run) follow a plain Newton solve, so the pseudo-transient
+    is then given to the temperature sweep alone.
+    """
     control = "\n".join([
         f"option temp={TRIM_TEMP}",
+        "" if at_trim_temp else PSEUDO_TRANSIENT,
+        'echo "solving trimmed_op"',
         "op",
         "let vref_trimmed = v(vref)",
         f"let inject_trimmed = {INJECTOR}",
         'echo "vref_trimmed = $&vref_trimmed"',
         'echo "inject_trimmed = $&inject_trimmed"',
         at_trim_temp,
+        PSEUDO_TRANSIENT if at_trim_temp else "",
         # after the analyses at 27 C, whose outputs a save list would cut down
         f"save v(vref) {INJECTOR}",
         *(line for label, sweep in HALVES for line in sweep_lines(label, "temp", sweep, TEMP_VECTORS)),
     ])
-    figures = run(corner, "trim_sweep", [code], control, start=start(corner, options))
+    figures = run(corner, "trim_sweep", [code], control, start=start(corner, options), labelled=True)
 
     # the operating point must be the one that the code sweep found
     v_operating = check_state(figures, "trimmed", WINDOW_TRIMMED)

@@ -1,0 +1,92 @@
+"""Solver fallbacks counted from a run's log"""
+
+import shutil
+from types import SimpleNamespace
+
+import pytest
+
+from dogleg_vref.deck import PSEUDO_TRANSIENT, run_text, solver_steps
+from dogleg_vref.measure import MeasureError
+
+ANALYSIS = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
+
+# Newton from the last point cycles between two values at the second point of the sweep
+CYCLE = "(v(a) + 1.7693*v(in)*v(in))"
+CIRCUIT = f"""* Newton two-cycle at the second point of a sweep
+vin in 0 dc 0
+ba a 0 i=1m*({CYCLE}*{CYCLE}*{CYCLE} - 2*{CYCLE} + 2)
+ca a 0 1n
+rhigh in half 1k
+rlow half 0 1k
+.nodeset v(a)=-1.7693
+"""
+
+
+def log(*lines):
+    return "\n".join(lines) + "\n"
+
+
+def test_labelled_log_counts_each_analysis():
+    text = log("Circuit: toy", "solving op", ANALYSIS, "Using SPARSE 1.3 as Direct Linear Solver",
+               "vref_op = 0.6", "solving ac_voltage", ANALYSIS, "Note: Starting dynamic gmin stepping",
+               "Warning: Dynamic gmin stepping failed", "Note: Starting true gmin stepping",
+               "solving ac_current", ANALYSIS, "Note: Transient op started",
+               "Note: Transient op finished successfully")
+    assert solver_steps(text) == {"op": 0, "ac_voltage": 2, "ac_current": 1}
+
+
+def test_source_stepping_counts():
+    text = log("solving sweep", ANALYSIS, "Note: Starting source stepping", "Note: Source stepping completed")
+    assert solver_steps(text) == {"sweep": 1}
+
+
+def test_log_without_labels_gives_none():
+    assert solver_steps(log("Circuit: toy", ANALYSIS, "No. of Data Rows : 1")) == {}
+
+
+@pytest.mark.parametrize("text, message", [
+    (log(ANALYSIS, "solving op", ANALYSIS), "before the first label"),
+    (log("Note: Starting dynamic gmin stepping", "solving op", ANALYSIS), "before the first label"),
+    (log("solving op", ANALYSIS, ANALYSIS), "followed by 2 analyses"),
+    (log("solving op", "solving ac", ANALYSIS), "followed by 0 analyses"),
+    (log("solving op", ANALYSIS, "solving op", ANALYSIS), "appears twice"),
+])
+def test_log_out_of_order_raises(text, message):
+    with pytest.raises(MeasureError, match=message):
+        solver_steps(text)
+
+
+def corner(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    return SimpleNamespace(folder=tmp_path)
+
+
+def test_pseudo_transient_lands_under_its_label(tmp_path, capsys):
+    control = "\n".join([
+        'echo "solving plain"', "op",
+        PSEUDO_TRANSIENT, 'echo "solving sweep"', "dc vin 0 2 1",
+        "let point1 = v(a)[1]", 'echo "point1 = $&point1"',
+        "let half2 = v(half)[2]", 'echo "half2 = $&half2"',
+    ])
+    figures = run_text(corner(tmp_path), "cycle", f"{CIRCUIT}.control\n{control}\n.endc\n.end\n", labelled=True)
+    printed = capsys.readouterr().out
+    assert "plain_steps = 0" in printed
+    assert "sweep_steps = 1" in printed
+    assert figures["point1"] == pytest.approx(-2 * 1.7693, abs=1e-3)
+
+    # the sources are back at their full value after the pseudo-transient's ramp
+    assert figures["half2"] == pytest.approx(1.0, abs=1e-9)
+    assert "Transient op started" in (tmp_path / "cycle.log").read_text()
+
+
+def test_default_fallback_is_gmin_stepping(tmp_path, capsys):
+    control = 'echo "solving sweep"\ndc vin 0 2 1'
+    run_text(corner(tmp_path), "cycle", f"{CIRCUIT}.control\n{control}\n.endc\n.end\n", labelled=True)
+    assert "sweep_steps = 1" in capsys.readouterr().out
+    assert "Starting dynamic gmin stepping" in (tmp_path / "cycle.log").read_text()
+
+
+def test_labelled_run_without_labels_raises(tmp_path):
+    with pytest.raises(MeasureError, match="labels no analysis"):
+        run_text(corner(tmp_path), "plain", f"{CIRCUIT}.control\nop\n.endc\n.end\n", labelled=True)
