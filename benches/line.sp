@@ -25,7 +25,7 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 option reltol=1e-4 method=gear
-save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 
 * failing values until a sweep sets them
 let vref_op = 0
@@ -33,6 +33,12 @@ let inject_op = 1
 let vref_low = 10
 let vref_high = -10
 let inject_max = 0
+let swept_up = 0
+let swept_down = 0
+let vref_above = 0
+let vdd_above = 0
+let vref_below = 0
+let vdd_below = 0
 
 * Sweep outward from the corner supply, each sweep from a fresh start.
 * A sweep that begins where another ended can solve its first point at an
@@ -50,13 +56,16 @@ if vdd_corner < 3.6
   let const.vref_low = vecmin(v(vref))
   let const.vref_high = vecmax(v(vref))
   let const.inject_max = vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]))
+  let const.swept_up = 1
+  let const.vref_above = v(vref)[1]
+  let const.vdd_above = v(vdda)[1]
 end
 
 if vdd_corner > 2.5
   reset
   option reltol=1e-4 method=gear
   optran 1 0 0 50n 200u 200u
-  save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+  save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
   echo "solving sweep_down"
   dc vdda $&vdd_corner 2.5 -0.02
   let const.vref_op = v(vref)[0]
@@ -70,6 +79,20 @@ if vdd_corner > 2.5
   if vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids])) > inject_max
     let const.inject_max = vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]))
   end
+  let const.swept_down = 1
+  let const.vref_below = v(vref)[1]
+  let const.vdd_below = v(vdda)[1]
+end
+
+* neighbouring points of the corner supply, one of them the corner supply
+* itself where it ends the range
+if swept_up = 0
+  let const.vref_above = vref_op
+  let const.vdd_above = vdd_corner
+end
+if swept_down = 0
+  let const.vref_below = vref_op
+  let const.vdd_below = vdd_corner
 end
 
 * check the state at the corner supply and over the sweep
@@ -78,6 +101,11 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   if (vref_low > 0.54) & (vref_high < 0.66) & (inject_max < 10n)
     let dvref_mv = 1000*(vref_high - vref_low)
     echo "dvref_mv = $&dvref_mv"
+
+    * DC supply rejection at the corner supply, from the neighbouring points
+    let line_slope = (vref_above - vref_below)/(vdd_above - vdd_below)
+    let psrr_line_db = -db(line_slope)
+    echo "psrr_line_db = $&psrr_line_db"
   else
     echo "state check failed in the sweep: vref $&vref_low to $&vref_high V, injector up to $&inject_max A"
   end
