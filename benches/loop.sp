@@ -33,23 +33,25 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 
-* Each analysis here solves its own operating point from the nodesets. No optran or
-* transient may come first, because AC after a pseudo-transient saw another linearization.
+* Each AC run solves its own operating point from the nodesets by Newton and keeps
+* it as a plot of its own, so no op is solved apart from them. No optran or
+* transient may come first, because AC after a pseudo-transient saw another
+* linearization.
+option keepopinfo
 
-* check the operating point
-echo "solving op"
-op
+* voltage injection, and the operating point that it solved
+echo "solving ac_voltage"
+ac dec 20 0.1 1g
+set voltage_plot = $curplot
+setplot previous
 set op_plot = $curplot
-let vref_op = v(vref)
-let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-let branch_op = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
+setplot $voltage_plot
+let vref_op = {$op_plot}.v(vref)
+let inject_op = {$op_plot}.@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
-  * voltage injection, then current injection
-  echo "solving ac_voltage"
-  ac dec 20 0.1 1g
-  set voltage_plot = $curplot
+  * current injection
   alter @vprobe[acmag] = 0
   alter @iprobe[acmag] = 1
   echo "solving ac_current"
@@ -72,7 +74,7 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   let crossings = mean(abs(flips))*(points - 1)
 
   * Each AC run solves its own operating point, so check that both are the same.
-  let branch_op = {$op_plot}.branch_op
+  let branch_op = {$op_plot}.@n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
   let branch_voltage = real({$voltage_plot}.@n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0])
   let branch_current = real(@n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0])
   let inject_voltage = real({$voltage_plot}.@n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0])

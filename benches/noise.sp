@@ -28,51 +28,48 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 option reltol=1e-4 method=gear
-save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids] onoise_spectrum
+save v(vref) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] onoise_spectrum onoise_total
 
-* Each analysis here solves its own operating point from the nodesets. No optran or
-* transient may come first, because AC after a pseudo-transient saw another linearization.
+* The noise run solves its own operating point from the nodesets by Newton and
+* keeps it as a plot of its own, so no op is solved apart from it. No optran or
+* transient may come first, because AC after a pseudo-transient saw another
+* linearization.
+option keepopinfo
+
+* The density and the operating point are the two plots before the integrated
+* noise, which exists because onoise_total is saved.
+echo "solving noise"
+noise v(vref) vdda dec 10 1 1meg
+setplot previous
+set density_plot = $curplot
+setplot previous
+set op_plot = $curplot
+setplot $density_plot
 
 * check the operating point
-echo "solving op"
-op
-set op_plot = $curplot
-let vref_op = v(vref)
-let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-let branch_op = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
+let vref_op = {$op_plot}.v(vref)
+let inject_op = {$op_plot}.@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
   * density at 1 kHz, the 31st point of the sweep
-  echo "solving noise"
-  noise v(vref) vdda dec 10 1 1meg
-  setplot noise1
   let vn_1k = 0
   if abs(frequency[30] - 1k) < 1m
     let vn_1k = onoise_spectrum[30]
   end
 
-  * The noise run solves its own operating point, so check that it is the same.
-  let branch_op = {$op_plot}.branch_op
-  let branch_noise = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0]
-  let inject_noise = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0]
-  if (abs(branch_noise/branch_op - 1) < 1m) & (abs(inject_noise) < 10n)
+  * R_out alone gives about 50 nV/rtHz. Less means noiseless resistor
+  * models or a density in V^2/Hz.
+  if vn_1k > 50n
+    let vn_1k_uv = 1e6*vn_1k
+    echo "vn_1k_uv = $&vn_1k_uv"
 
-    * R_out alone gives about 50 nV/rtHz. Less means noiseless resistor
-    * models or a density in V^2/Hz.
-    if vn_1k > 50n
-      let vn_1k_uv = 1e6*vn_1k
-      echo "vn_1k_uv = $&vn_1k_uv"
-
-      * write the output density against frequency
-      set wr_singlescale
-      set wr_vecnames
-      wrdata noise_vs_freq.txt onoise_spectrum
-    else
-      echo "noise check failed: $&vn_1k V/rtHz at 1 kHz"
-    end
+    * write the output density against frequency
+    set wr_singlescale
+    set wr_vecnames
+    wrdata noise_vs_freq.txt onoise_spectrum
   else
-    echo "state check failed in the noise run: branch $&branch_noise A against $&branch_op A, injector $&inject_noise A"
+    echo "noise check failed: $&vn_1k V/rtHz at 1 kHz"
   end
 else
   echo "state check failed: vref $&vref_op V, injector $&inject_op A"

@@ -25,24 +25,28 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
 option reltol=1e-4 method=gear
-save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
+save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 
-* Each analysis here solves its own operating point from the nodesets. No optran or
-* transient may come first, because AC after a pseudo-transient saw another linearization.
+* The AC run solves its own operating point from the nodesets by Newton and keeps
+* it as a plot of its own, so no op is solved apart from it. No optran or
+* transient may come first, because AC after a pseudo-transient saw another
+* linearization.
+option keepopinfo
+
+* rejection at 1 Hz and 1 kHz, and its lowest from 1 Hz to 10 MHz
+echo "solving ac"
+ac dec 20 0.1 10meg
+set ac_plot = $curplot
+setplot previous
+set op_plot = $curplot
+setplot $ac_plot
 
 * check the operating point
-echo "solving op"
-op
-set op_plot = $curplot
-let vref_op = v(vref)
-let inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-let branch_op = @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
+let vref_op = {$op_plot}.v(vref)
+let inject_op = {$op_plot}.@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   echo "vref_op = $&vref_op"
 
-  * rejection at 1 Hz and 1 kHz, and its lowest from 1 Hz to 10 MHz
-  echo "solving ac"
-  ac dec 20 0.1 10meg
   let rejection = -db(v(vref)/v(vdda))
   let rejection_1 = 0
   let rejection_1k = 0
@@ -50,26 +54,17 @@ if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
   meas ac rejection_1 find rejection at=1
   meas ac rejection_1k find rejection at=1k
   meas ac rejection_min min rejection from=1 to=10meg
+  if (rejection_1 > 0) & (rejection_1k > 0) & (rejection_min > 0)
+    echo "psrr_db = $&rejection_1"
+    echo "psrr_1k_db = $&rejection_1k"
+    echo "psrr_min_db = $&rejection_min"
 
-  * The AC run solves its own operating point, so check that it is the same.
-  let branch_op = {$op_plot}.branch_op
-  let branch_ac = real(@n.xdut.xamp.xmpt.nsg13_hv_pmos[ids][0])
-  let inject_ac = real(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0])
-  if (abs(branch_ac/branch_op - 1) < 1m) & (abs(inject_ac) < 10n)
-    if (rejection_1 > 0) & (rejection_1k > 0) & (rejection_min > 0)
-      echo "psrr_db = $&rejection_1"
-      echo "psrr_1k_db = $&rejection_1k"
-      echo "psrr_min_db = $&rejection_min"
-
-      * write the rejection against frequency
-      set wr_singlescale
-      set wr_vecnames
-      wrdata psrr_vs_freq.txt rejection
-    else
-      echo "measure failed: rejection $&rejection_1 dB at 1 Hz, $&rejection_1k dB at 1 kHz, lowest $&rejection_min dB"
-    end
+    * write the rejection against frequency
+    set wr_singlescale
+    set wr_vecnames
+    wrdata psrr_vs_freq.txt rejection
   else
-    echo "state check failed in the AC run: branch $&branch_ac A against $&branch_op A, injector $&inject_ac A"
+    echo "measure failed: rejection $&rejection_1 dB at 1 Hz, $&rejection_1k dB at 1 kHz, lowest $&rejection_min dB"
   end
 else
   echo "state check failed: vref $&vref_op V, injector $&inject_op A"
