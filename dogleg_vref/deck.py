@@ -156,15 +156,16 @@ def run_text(corner, name, text, labelled=False):
     (corner.folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode})")
-    for line in log.splitlines():
-        if line.lower().startswith("error") or "timestep too small" in line.lower():
-            raise MeasureError(f"{deck.name}: {line.strip()}")
 
+    # the fallbacks first, so that a run that failed after them still shows them
     steps = solver_steps(log)
     if labelled and not steps:
         raise MeasureError(f"{name}.log labels no analysis")
     for label, count in steps.items():
         print(f"{label}_steps = {count}", flush=True)
+    for line in log.splitlines():
+        if line.lower().startswith("error") or "timestep too small" in line.lower():
+            raise MeasureError(f"{deck.name}: {line.strip()}")
     return read_figures(log)
 
 

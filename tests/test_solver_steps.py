@@ -1,6 +1,7 @@
 """Solver fallbacks counted from a run's log"""
 
 import shutil
+import subprocess
 from types import SimpleNamespace
 
 import pytest
@@ -90,3 +91,13 @@ def test_default_fallback_is_gmin_stepping(tmp_path, capsys):
 def test_labelled_run_without_labels_raises(tmp_path):
     with pytest.raises(MeasureError, match="labels no analysis"):
         run_text(corner(tmp_path), "plain", f"{CIRCUIT}.control\nop\n.endc\n.end\n", labelled=True)
+
+
+def test_failed_run_shows_its_fallbacks_before_it_fails(tmp_path, capsys, monkeypatch):
+    failed = log("solving sweep_up", ANALYSIS, "Note: Transient op started",
+                 "Error: Transient op failed, timestep too small", "dc simulation(s) aborted")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: SimpleNamespace(returncode=0, stdout=failed))
+    with pytest.raises(MeasureError, match="Transient op failed"):
+        run_text(SimpleNamespace(folder=tmp_path), "line", "* toy\n.end\n", labelled=True)
+    assert "sweep_up_steps = 1" in capsys.readouterr().out
+    assert (tmp_path / "line.log").read_text() == failed
