@@ -30,9 +30,7 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) v(code) v(bit4) v(bit3) v(bit2) v(bit1) v(bit0) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 
-* every code in one sweep, from the settled state at code 16, with a
-* pseudo-transient in place of gmin and source stepping where Newton fails
-optran 1 0 0 50n 200u 200u
+* every code in one sweep, from the settled state at code 16
 echo "solving sweep"
 dc vcode 0 31 1
 set sweep_plot = $curplot

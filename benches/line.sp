@@ -43,12 +43,7 @@ let vdd_below = 0
 * Sweep outward from the corner supply, each sweep from a fresh start.
 * A sweep that begins where another ended can solve its first point at an
 * unstable second balance with VREF near 1.06 V (ss_cold, -40 C, 2.5 V).
-* Where Newton fails, a point is solved by a 200 us pseudo-transient that
-* ramps every source up from zero, not by gmin or source stepping (see
-* PSEUDO_TRANSIENT in dogleg_vref/deck.py). A reset sets gmin and source
-* stepping on again.
 if vdd_corner < 3.6
-  optran 1 0 0 50n 200u 200u
   echo "solving sweep_up"
   dc vdda $&vdd_corner 3.6 0.02
   let const.vref_op = v(vref)[0]
@@ -64,7 +59,6 @@ end
 if vdd_corner > 2.5
   reset
   option reltol=1e-4 method=gear
-  optran 1 0 0 50n 200u 200u
   save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
   echo "solving sweep_down"
   dc vdda $&vdd_corner 2.5 -0.02

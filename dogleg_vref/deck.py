@@ -28,18 +28,16 @@ TRIM_TEMP = 27
 
 SOLVER = "option reltol=1e-4 method=gear"
 
-# Newton from the nodesets first, then in place of gmin and source stepping a 200 us
-# pseudo-transient that ramps every source up from zero over its whole run. Without the ramp it
-# starts from the failed Newton iterate, and a shorter ramp's raised cosine runs on past its end
-# and leaves the sources at zero (doc/notes/pseudo-transient-fallback.md). Give it to DC analyses
-# only, because an AC run after a pseudo-transient saw another linearization.
-PSEUDO_TRANSIENT = "optran 1 0 0 50n 200u 200u"
-
 # A deck labels each analysis with the line `solving LABEL` just before it. ngspice prints one
 # "Doing analysis" line per analysis, and a note for each fallback after a failed Newton solve.
 LABEL = re.compile(r"^solving (\w+)\s*$")
 ANALYSIS = "Doing analysis at TEMP"
 STEPPING = re.compile(r"\b(?:Starting (?:\w+ )?(?:gmin|source) stepping|Transient op started)\b", re.IGNORECASE)
+
+# ngspice 45 keeps a pseudo-transient's integration coefficients. Every later .dc point of the run
+# then carries junction charges as in a transient step (VREF 55 to 88 uV high in the line bench at
+# ss_cold and 125 C), and AC after it linearizes differently, so a run in which one ran is refused.
+PSEUDO_TRANSIENT = "Transient op started"
 
 # Longer steps stall the solver where the start-up inverter switches during the ramp.
 STEP_LIMIT = 50e-9
@@ -145,7 +143,7 @@ def run_text(corner, name, text, labelled=False):
     deck.write_text(text)
     write_spiceinit(corner.folder)
 
-    # ngspice writes its notes to stderr, so its stdout is line-buffered to keep them in order
+    # Run ngspice with line-buffered stdout, because its notes go to stderr and must stay in order.
     print(f"running {deck.name}", flush=True)
     try:
         result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=corner.folder,
@@ -157,7 +155,7 @@ def run_text(corner, name, text, labelled=False):
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed on {deck.name} (exit {result.returncode})")
 
-    # the fallbacks first, so that a run that failed after them still shows them
+    # Print the fallbacks first, so that a run that failed after them still shows them.
     steps = solver_steps(log)
     if labelled and not steps:
         raise MeasureError(f"{name}.log labels no analysis")
@@ -166,6 +164,9 @@ def run_text(corner, name, text, labelled=False):
     for line in log.splitlines():
         if line.lower().startswith("error") or "timestep too small" in line.lower():
             raise MeasureError(f"{deck.name}: {line.strip()}")
+    if PSEUDO_TRANSIENT in log:
+        raise MeasureError(f"{deck.name}: ngspice fell back to a pseudo-transient, after which no .dc point or "
+                           "AC run of the same run is right")
     return read_figures(log)
 
 

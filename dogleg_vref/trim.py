@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 
 from dogleg_vref import trim_map
-from dogleg_vref.deck import (INJECTOR, INJECTOR_LIMIT, PSEUDO_TRANSIENT, TRIM_TEMP, WINDOW_CODE16, WINDOW_TRIMMED,
-                              Corner, active_nodes, check_state, command, nodesets, power_up, run)
+from dogleg_vref.deck import (INJECTOR, INJECTOR_LIMIT, TRIM_TEMP, WINDOW_CODE16, WINDOW_TRIMMED, Corner,
+                              active_nodes, check_state, command, nodesets, power_up, run)
 from dogleg_vref.measure import MeasureError, box_tc_ppm, figure, read_table
 
 TARGET = 0.600
@@ -183,7 +183,6 @@ def read_codes(corner, v_power):
     control = "\n".join([
         f"option temp={TRIM_TEMP}",
         f"save {save}",
-        PSEUDO_TRANSIENT,
         *(line for label, sweep in CODE_HALVES for line in sweep_lines(label, "vcode", sweep, CODE_VECTORS)),
     ])
     figures = run(corner, "trim_codes", None, control, start=start(corner), labelled=True)
@@ -203,14 +202,9 @@ def search(corner):
 
 
 def temperature_sweep(corner, code, v_trimmed, at_trim_temp="", options=""):
-    """VREF from -40 to 125 C at the chosen code, with other analyses at 27 C if asked
-
-    Other analyses at 27 C (an AC or noise run) follow a plain Newton solve, so the pseudo-transient
-    is then given to the temperature sweep alone.
-    """
+    """VREF from -40 to 125 C at the chosen code, with other analyses at 27 C if asked"""
     control = "\n".join([
         f"option temp={TRIM_TEMP}",
-        "" if at_trim_temp else PSEUDO_TRANSIENT,
         'echo "solving trimmed_op"',
         "op",
         "let vref_trimmed = v(vref)",
@@ -218,7 +212,6 @@ def temperature_sweep(corner, code, v_trimmed, at_trim_temp="", options=""):
         'echo "vref_trimmed = $&vref_trimmed"',
         'echo "inject_trimmed = $&inject_trimmed"',
         at_trim_temp,
-        PSEUDO_TRANSIENT if at_trim_temp else "",
         # after the analyses at 27 C, whose outputs a save list would cut down
         f"save v(vref) {INJECTOR}",
         *(line for label, sweep in HALVES for line in sweep_lines(label, "temp", sweep, TEMP_VECTORS)),

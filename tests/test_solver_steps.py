@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from dogleg_vref.deck import PSEUDO_TRANSIENT, run_text, solver_steps
+from dogleg_vref.deck import run_text, solver_steps
 from dogleg_vref.measure import MeasureError
 
 ANALYSIS = "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"
@@ -17,8 +17,6 @@ CIRCUIT = f"""* Newton two-cycle at the second point of a sweep
 vin in 0 dc 0
 ba a 0 i=1m*({CYCLE}*{CYCLE}*{CYCLE} - 2*{CYCLE} + 2)
 ca a 0 1n
-rhigh in half 1k
-rlow half 0 1k
 .nodeset v(a)=-1.7693
 """
 
@@ -63,22 +61,24 @@ def corner(tmp_path):
     return SimpleNamespace(folder=tmp_path)
 
 
-def test_pseudo_transient_lands_under_its_label(tmp_path, capsys):
+def test_pseudo_transient_fails_the_run(tmp_path, capsys):
     control = "\n".join([
         'echo "solving plain"', "op",
-        PSEUDO_TRANSIENT, 'echo "solving sweep"', "dc vin 0 2 1",
-        "let point1 = v(a)[1]", 'echo "point1 = $&point1"',
-        "let half2 = v(half)[2]", 'echo "half2 = $&half2"',
+        "optran 1 0 0 50n 200u 200u", 'echo "solving sweep"', "dc vin 0 2 1",
     ])
-    figures = run_text(corner(tmp_path), "cycle", f"{CIRCUIT}.control\n{control}\n.endc\n.end\n", labelled=True)
+    with pytest.raises(MeasureError, match="pseudo-transient"):
+        run_text(corner(tmp_path), "cycle", f"{CIRCUIT}.control\n{control}\n.endc\n.end\n", labelled=True)
     printed = capsys.readouterr().out
     assert "plain_steps = 0" in printed
     assert "sweep_steps = 1" in printed
-    assert figures["point1"] == pytest.approx(-2 * 1.7693, abs=1e-3)
 
-    # the sources are back at their full value after the pseudo-transient's ramp
-    assert figures["half2"] == pytest.approx(1.0, abs=1e-9)
-    assert "Transient op started" in (tmp_path / "cycle.log").read_text()
+
+def test_unlabelled_pseudo_transient_fails_the_run(tmp_path, monkeypatch):
+    text = log("Circuit: toy", ANALYSIS, "Note: Transient op started", "Note: Transient op finished successfully",
+               "vref_op = 0.6")
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: SimpleNamespace(returncode=0, stdout=text))
+    with pytest.raises(MeasureError, match="pseudo-transient"):
+        run_text(SimpleNamespace(folder=tmp_path), "block", "* toy\n.end\n")
 
 
 def test_default_fallback_is_gmin_stepping(tmp_path, capsys):

@@ -6,7 +6,6 @@ from types import SimpleNamespace
 import pytest
 
 from dogleg_vref import trim
-from dogleg_vref.deck import PSEUDO_TRANSIENT
 
 ANALYSES = ("dc ", "noise ", "ac ", "tran ")
 
@@ -37,27 +36,19 @@ def assert_labelled(lines):
         assert lines[index - 1].startswith('echo "solving '), lines[index]
 
 
-def test_code_sweeps_fall_back_to_the_pseudo_transient(monkeypatch):
+def test_code_sweeps_are_labelled(monkeypatch):
     lines, labelled = captured(monkeypatch, lambda corner: trim.read_codes(corner, 0.6))
     assert labelled
     assert_labelled(lines)
-    assert lines.index(PSEUDO_TRANSIENT) < analyses(lines)[0]
-    assert [line for line in lines if line.startswith("echo \"solving")] == [
+    assert [line for line in lines if line.startswith('echo "solving')] == [
         'echo "solving sweep_down"', 'echo "solving sweep_up"']
+    assert not any(line.startswith("optran") for line in lines)
 
 
-def test_trimmed_point_falls_back_to_the_pseudo_transient(monkeypatch):
-    lines, labelled = captured(monkeypatch, lambda corner: trim.temperature_sweep(corner, 17, 0.6))
+@pytest.mark.parametrize("at_trim_temp", ["", 'echo "solving noise"\nnoise v(vref) vdda dec 10 1 1meg 1'])
+def test_temperature_sweep_is_labelled(monkeypatch, at_trim_temp):
+    lines, labelled = captured(monkeypatch, lambda corner: trim.temperature_sweep(corner, 17, 0.6, at_trim_temp))
     assert labelled
     assert_labelled(lines)
-    assert lines.index(PSEUDO_TRANSIENT) < lines.index("op")
-
-
-@pytest.mark.parametrize("other", ["noise v(vref) vdda dec 10 1 1meg 1", "ac dec 10 1 1meg"])
-def test_analyses_at_27_c_come_before_the_pseudo_transient(monkeypatch, other):
-    at_trim_temp = f'echo "solving other"\n{other}'
-    lines, _ = captured(monkeypatch, lambda corner: trim.temperature_sweep(corner, 17, 0.6, at_trim_temp))
-    assert_labelled(lines)
-    assert lines.count(PSEUDO_TRANSIENT) == 1
-    assert lines.index("op") < lines.index(other) < lines.index(PSEUDO_TRANSIENT)
-    assert lines.index(PSEUDO_TRANSIENT) < min(index for index in analyses(lines) if lines[index].startswith("dc "))
+    assert [line for line in lines if line.startswith('echo "solving')][0] == 'echo "solving trimmed_op"'
+    assert not any(line.startswith("optran") for line in lines)
