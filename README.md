@@ -59,7 +59,7 @@ The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes D
 
 The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector was needed with the 1.58 µA start-up rail, and both faults showed it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stayed dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. Neither fault has been planted since the rail was lowered to 0.3 µA and the filter was added, so these counts, and the release run below that caught both, are from the older circuit. The two patches were regenerated on the new rail and apply, and the next release run plants them again. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone of the older circuit planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time.
 
-`make test` in a fresh clone took 18 min 10 s of wall time and 125.3 min of CPU (7520 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 981 s for its rows and 74 s for its two faults that CI plants. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The slowest single run is the line bench at ss_cold and 125 °C, whose operating point misses Newton and finishes through gmin stepping in about six minutes (`doc/notes/nodeset-cost.md`). The CI run before the trim bench moved to operating points took 26 min 52 s and 180.1 CPU minutes.
+`make test` in a fresh clone took 18 min 10 s of wall time and 125.3 min of CPU (7520 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 981 s for its rows and 74 s for its two faults that CI plants. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The slowest single run is the line bench at ss_cold and 125 °C, whose first point misses Newton and both gmin methods and is solved by source stepping, in about five minutes (`signoff sim signoff/dogleg_vref.toml line --corner ss_cold --samples 0`, which prints sweep_up_steps = 3 there, `doc/notes/pseudo-transient-fallback.md`). The CI run before the trim bench moved to operating points took 26 min 52 s and 180.1 CPU minutes.
 
 The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. A folded amplifier with an independent bias, which would raise the loop gain above 97 dB and the lowest PSRR to about 52 dB, is drawn up in `doc/notes/folded-amplifier-candidate.txt` but is not in the product, because its operating points do not converge at ss_cold and 125 °C (`doc/notes/folded-amplifier-convergence.md`). It and the rows and runs that wait for it are listed in `signoff/pending`, which `make test` prints. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`, on the schematic view), and the review of the plan in `doc/design_review.rst`.
 

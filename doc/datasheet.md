@@ -154,6 +154,8 @@ A plain operating point of this circuit can run for minutes in gmin and source s
 3. Write the last point with `set filetype=ascii` and `write`, and put a `.nodeset` on every circuit node of the reference from it. Leave out device-internal nodes and the nodes that your sources drive.
 4. Run your DC, AC or noise analysis with those nodesets, so that its own operating point starts from the settled state.
 
+Where Newton does not converge from the nodesets, ngspice steps gmin and then the sources, and last runs a pseudo-transient. Refuse a run in which that pseudo-transient ran before a `.dc` sweep point or an AC or noise analysis. ngspice 45 keeps the pseudo-transient's integration coefficients, so a later sweep point carries the junction charges as in a transient step (VREF 55 to 88 µV high in the line bench at ss_cold and 125 °C), and AC linearizes differently. The benches refuse such a run (`doc/notes/pseudo-transient-fallback.md`).
+
 A nodeset on every node makes each Newton iteration of that operating point slow, about 0.34 s on the extracted core against 3 ms without nodesets. The trim bench puts nodesets only on the nets where a transistor or an npn sits (`active_nodes` in `dogleg_vref/deck.py`), which solves its operating points about 15 times faster. A sweep from that start can step onto another balance of the first-release amplifier, as the line bench's supply sweep did at tt and -40 °C (`doc/notes/nodeset-cost.md`), so check VREF at every point of a sweep. KLU (`option klu`) is faster on the ramped power-up, but it takes no nodeset.
 
 `dogleg_vref/settled.py` and `dogleg_vref/deck.py` do exactly this for the benches (`power_up` with `keep_state=True`, then `nodesets`), and `python3 -m dogleg_vref.settled DECK` runs a deck that instantiates the reference as `xdut`. For a transient of your whole circuit, ramp the supply with `uic` and the same step limit, and the reference starts by itself.

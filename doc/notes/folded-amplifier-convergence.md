@@ -20,6 +20,14 @@ Every figure below comes from `signoff sim signoff/dogleg_vref.toml BENCH --corn
 
 The same ff_hot operating point converges in 21 iterations when the amplifier is replaced by an ideal gain of 1e5, and in 18 with the first-release amplifier. Replacing the bias lines, the cascode line, the tail, the sinks or the second stage of the candidate one at a time by ideal sources at their solved values left it at 146 iterations, while the change from an npn to a MOS bias removed it at that corner. The nodesets cover only circuit nodes, so every device-internal node (the npn's internal collector, the PSP internal nodes) starts at zero, and the candidate's loop gain of 100 to 130 dB then seems to turn those first iterations into large swings of the high-impedance nodes. That is not proven.
 
+## Running the candidate netlist
+
+The candidate writes each unit string as one line, `NAME[1:N] a b`. Copied as it stands over `build/xschem/vref_amp.spice`, it stops ngspice at once with "Too many parameters for subcircuit type sg13_hv_pmos (instance: xxdut.xamp.xmtr[1:8])", because ngspice reads the commas of `tr[1:7],c` as separators. For the runs below, each such line was written out as N units, the way xschem netlists a vector instance: a resistor string in series from its first node to its second (`XRB[1] e rb[1]`, `XRB[2] rb[1] rb[2]`, `XRB[3] rb[2] vssa`), and XMTR[1:8] as the chain from trickle through tr[1] to tr[7] to c.
+
+## Line bench with a pseudo-transient in place of gmin stepping
+
+With `optran 1 0 0 50n 200u 200u` before its sweep (`pseudo-transient-fallback.md`), the line deck at ss_cold and 125 °C, `signoff sim signoff/dogleg_vref.toml line --corner ss_cold --samples 0` with the candidate over the amplifier's netlist, solved the 2.5 V point by the pseudo-transient to VREF 0.607489 V with the injector off, and its sweep went through (dvref_mv 0.139049, 118 s for the line deck). The deck before spent 342 s there in dynamic and true gmin stepping, source stepping and ngspice's own 10 µs pseudo-transient, ended at VREF 0.537554 V and failed its state check. The pseudo-transient's value is probably right, but ngspice 45 spoils every later point of the sweep after one (on the first-release amplifier at the same corner they read 55 to 88 µV high), so that dvref_mv cannot be used. The benches now refuse a run in which a pseudo-transient ran, and at this corner the line bench on the candidate prints sweep_up_steps = 4 (both gmin methods, source stepping and the pseudo-transient) and is refused after 351 s.
+
 ## Next step
 
-Start each AC and DC bench from the internal state of its power-up rather than from nodesets alone, or lower the candidate's DC gain toward 90 dB and check the operating points at the crossings of 2.5 V and 125 C before the amplifier replaces the first-release one.
+Start each AC and DC bench from the internal state of its power-up rather than from nodesets alone, or lower the candidate's DC gain toward 90 dB and check the operating points at the crossings of 2.5 V and 125 C before the amplifier replaces the first-release one. Nodesets alone are not enough even when they are exact: on the first-release amplifier at ss_cold and 125 °C, Newton failed after 101 iterations from nodesets that equal the DC solution to 9 digits on every circuit node.
