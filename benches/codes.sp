@@ -31,6 +31,7 @@ option reltol=1e-4 method=gear
 save v(vref) v(code) v(bit4) v(bit3) v(bit2) v(bit1) v(bit0) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 
 * every code in one sweep, from the settled state at code 16
+echo "solving sweep"
 dc vcode 0 31 1
 set sweep_plot = $curplot
 let vref_code = v(vref)

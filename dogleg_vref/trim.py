@@ -69,7 +69,7 @@ def sweep_points(sweep):
 def sweep_lines(label, source, sweep, vectors):
     """One half of a .dc sweep, with the length of each saved vector and its table"""
     first, last, step = sweep
-    lines = [f"dc {source} {first:g} {last:g} {step:g}"]
+    lines = [f'echo "solving sweep_{label}"', f"dc {source} {first:g} {last:g} {step:g}"]
     for name, vector in vectors:
         lines += [f"let {name}_{label} = length({vector})", f'echo "{name}_{label} = $&{name}_{label}"']
     lines.append(f"wrdata sweep_{label}.txt {' '.join(vector for _, vector in vectors)}")
@@ -185,7 +185,7 @@ def read_codes(corner, v_power):
         f"save {save}",
         *(line for label, sweep in CODE_HALVES for line in sweep_lines(label, "vcode", sweep, CODE_VECTORS)),
     ])
-    figures = run(corner, "trim_codes", None, control, start=start(corner))
+    figures = run(corner, "trim_codes", None, control, start=start(corner), labelled=True)
     return code_table({label: corner.folder / f"sweep_{label}.txt" for label, _ in CODE_HALVES}, figures,
                       v_power, corner.dvdd)
 
@@ -205,6 +205,7 @@ def temperature_sweep(corner, code, v_trimmed, at_trim_temp="", options=""):
     """VREF from -40 to 125 C at the chosen code, with other analyses at 27 C if asked"""
     control = "\n".join([
         f"option temp={TRIM_TEMP}",
+        'echo "solving trimmed_op"',
         "op",
         "let vref_trimmed = v(vref)",
         f"let inject_trimmed = {INJECTOR}",
@@ -215,7 +216,7 @@ def temperature_sweep(corner, code, v_trimmed, at_trim_temp="", options=""):
         f"save v(vref) {INJECTOR}",
         *(line for label, sweep in HALVES for line in sweep_lines(label, "temp", sweep, TEMP_VECTORS)),
     ])
-    figures = run(corner, "trim_sweep", [code], control, start=start(corner, options))
+    figures = run(corner, "trim_sweep", [code], control, start=start(corner, options), labelled=True)
 
     # the operating point must be the one that the code sweep found
     v_operating = check_state(figures, "trimmed", WINDOW_TRIMMED)
