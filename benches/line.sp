@@ -2,11 +2,22 @@
 
 .include spice/dogleg_vref.spice
 
-vdda vdda 0 dc {vdd}
+* The supply rises to the corner value in 100 us and holds it until 300 us, then ramps at
+* about 1 V/ms up to 3.6 V, down to 2.5 V and back, with a 10 us hold at each turn. The ramp
+* is about 1000 times slower than the loop's settling, so VREF follows the supply's DC
+* transfer within about 10 uV, which the two directions of the ramp add to dvref_mv. Each
+* solution follows the last one in time, and no operating point is solved from nodesets,
+* because at ss_cold and 125 C Newton misses that state from every start tried
+* (doc/notes/newton-npn-mismatch.md). doc/runs/line_dc.sp sweeps the supply by DC.
 .csparam vdd_corner = {vdd}
+.csparam t_hold = 300u
+.csparam t_end = {340u + (3.6 - vdd)/1k + 1.1/1k + (vdd - 2.5)/1k}
+vdda vdda 0 dc {vdd} pwl(0 0 100u {vdd} 300u {vdd} {310u + (3.6 - vdd)/1k} 3.6
++ {320u + (3.6 - vdd)/1k} 3.6 {320u + (3.6 - vdd)/1k + 1.1/1k} 2.5
++ {330u + (3.6 - vdd)/1k + 1.1/1k} 2.5 {340u + (3.6 - vdd)/1k + 1.1/1k + (vdd - 2.5)/1k} {vdd})
 
-* trim code 16 through 1 kOhm
-vbit4 bit4 0 dc {dvdd}
+* trim code 16 through 1 kOhm, 1 ns edges
+vbit4 bit4 0 dc {dvdd} pwl(0 0 1n {dvdd})
 vbit3 bit3 0 dc 0
 vbit2 bit2 0 dc 0
 vbit1 bit1 0 dc 0
@@ -24,87 +35,37 @@ xcbuf vref 0 cap_cmim w=18.2u l=18.2u m=1
 xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 
 .control
-option reltol=1e-4 method=gear
+* KLU is faster on this transient, which takes no nodeset and has no .noise. trtol=1
+* shortens the steps ahead of the start-up's edges (benches/startup.sp). The step cap of
+* 0.5 us is the 100 us power-up's ramp/200, as in the startup bench.
+option reltol=1e-4 method=gear klu trtol=1
 save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
+tran 0.5u $&t_end 0 0.5u uic
 
-* failing values until a sweep sets them
-let vref_op = 0
-let inject_op = 1
-let vref_low = 10
-let vref_high = -10
-let inject_max = 0
-let swept_up = 0
-let swept_down = 0
-let vref_above = 0
-let vdd_above = 0
-let vref_below = 0
-let vdd_below = 0
+* state at the corner supply before the ramps
+meas tran vref_hold find v(vref) at=$&t_hold
+meas tran inject_hold find @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] at=$&t_hold
 
-* Sweep outward from the corner supply, each sweep from a fresh start.
-* A sweep that begins where another ended can solve its first point at an
-* unstable second balance with VREF near 1.06 V (ss_cold, -40 C, 2.5 V).
-if vdd_corner < 3.6
-  echo "solving sweep_up"
-  dc vdda $&vdd_corner 3.6 0.02
-  let const.vref_op = v(vref)[0]
-  let const.inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0]
-  let const.vref_low = vecmin(v(vref))
-  let const.vref_high = vecmax(v(vref))
-  let const.inject_max = vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]))
-  let const.swept_up = 1
-  let const.vref_above = v(vref)[1]
-  let const.vdd_above = v(vdda)[1]
-end
+* VREF and the injector over the ramps
+let inject = abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids])
+meas tran vref_low min v(vref) from=$&t_hold to=$&t_end
+meas tran vref_high max v(vref) from=$&t_hold to=$&t_end
+meas tran inject_max max inject from=$&t_hold to=$&t_end
 
-if vdd_corner > 2.5
-  reset
-  option reltol=1e-4 method=gear
-  save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
-  echo "solving sweep_down"
-  dc vdda $&vdd_corner 2.5 -0.02
-  let const.vref_op = v(vref)[0]
-  let const.inject_op = @n.xdut.xstart.xmins.nsg13_hv_pmos[ids][0]
-  if vecmin(v(vref)) < vref_low
-    let const.vref_low = vecmin(v(vref))
-  end
-  if vecmax(v(vref)) > vref_high
-    let const.vref_high = vecmax(v(vref))
-  end
-  if vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids])) > inject_max
-    let const.inject_max = vecmax(abs(@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]))
-  end
-  let const.swept_down = 1
-  let const.vref_below = v(vref)[1]
-  let const.vdd_below = v(vdda)[1]
-end
+let points = length(time)
+let t_stop = time[points - 1]
 
-* neighbouring points of the corner supply, one of them the corner supply
-* itself where it ends the range
-if swept_up = 0
-  let const.vref_above = vref_op
-  let const.vdd_above = vdd_corner
-end
-if swept_down = 0
-  let const.vref_below = vref_op
-  let const.vdd_below = vdd_corner
-end
-
-* check the state at the corner supply and over the sweep
-if (vref_op > 0.54) & (vref_op < 0.66) & (abs(inject_op) < 10n)
-  echo "vref_op = $&vref_op"
+* check the state at the corner supply and over the ramps
+if (vref_hold > 0.54) & (vref_hold < 0.66) & (abs(inject_hold) < 10n) & (t_stop > t_end - 1n)
+  echo "vref_op = $&vref_hold"
   if (vref_low > 0.54) & (vref_high < 0.66) & (inject_max < 10n)
     let dvref_mv = 1000*(vref_high - vref_low)
     echo "dvref_mv = $&dvref_mv"
-
-    * DC supply rejection at the corner supply, from the neighbouring points
-    let line_slope = (vref_above - vref_below)/(vdd_above - vdd_below)
-    let psrr_line_db = -db(line_slope)
-    echo "psrr_line_db = $&psrr_line_db"
   else
-    echo "state check failed in the sweep: vref $&vref_low to $&vref_high V, injector up to $&inject_max A"
+    echo "state check failed on the ramps: vref $&vref_low to $&vref_high V, injector up to $&inject_max A"
   end
 else
-  echo "state check failed at the corner supply: vref $&vref_op V, injector $&inject_op A"
+  echo "state check failed at the corner supply: vref $&vref_hold V, injector $&inject_hold A, run ended at $&t_stop s"
 end
 .endc
 

@@ -9,7 +9,7 @@ import pytest
 
 from dogleg_vref.deck import run_text
 
-DECK = Path(__file__).parent.parent / "benches" / "line.sp"
+DECK = Path(__file__).parent.parent / "doc" / "runs" / "line_dc.sp"
 INJECTOR = "@n.xdut.xstart.xmins.nsg13_hv_pmos[ids]"
 
 # VREF rises with the supply by 2 mV/V. It is linear, because ngspice keeps the point before

@@ -24,6 +24,10 @@ The npn13G2 mismatch model draws each device's area and nothing else. A single d
 
 At nominal ff_hot, a Newton op and a pseudo-transient op gave the same VREF (0.600349 V) and the same voltage on the floating injector node ij (1.64423 V), yet the PSRR at 1 Hz from the AC run that followed was 65.91 dB after Newton and 70.03 dB after the pseudo-transient. ngspice linearizes differently after a transient operating point, so the loop, psrr and noise benches take their operating point from Newton or ngspice's gmin and source stepping only, and print which of these each analysis needed. The DC benches, whose figures are voltages, fall back to the pseudo-transient and check the state afterwards.
 
+## The line bench
+
+The line bench's DC sweeps start from an operating point at the corner supply. At ss_cold and 125 °C, on the nominal circuit with the folded amplifier, Newton, both gmin methods and source stepping all failed there, and the run ended in ngspice's pseudo-transient, after which no point of the sweep can be trusted (`doc/notes/pseudo-transient-fallback.md`). The bench therefore ramps the supply in a transient that follows the power-up: from the corner supply up to 3.6 V, down to 2.5 V and back, at about 1 V/ms. No operating point is solved, and each point follows the last one in time. The DC sweep stays as `doc/runs/line_dc.sp`, which gives the static figures and the DC rejection for `doc/runs/psrr_line.txt` wherever Newton reaches its first point.
+
 ## Status
 
 Open. The rows under mismatch (loop_gain_mismatch at ss_cold) converge by Newton. At ff_hot under mismatch the loop bench's operating point is not reached by Newton, and gmin stepping from every nodeset takes over ten minutes a sample.

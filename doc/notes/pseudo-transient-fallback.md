@@ -10,7 +10,7 @@ Each deck labels its analyses with an `echo "solving LABEL"` line before each on
 
 | Bench | Labels |
 |---|---|
-| line | sweep_up, sweep_down (where the corner supply leaves room for them) |
+| line_dc (`doc/runs/line_dc.sp`, a record) | sweep_up, sweep_down (where the corner supply leaves room for them) |
 | codes | sweep |
 | trim | sweep_down, sweep_up (codes), trimmed_op, sweep_cold, sweep_hot |
 | model | as trim, and noise |
@@ -70,9 +70,9 @@ A `reset` turns gmin and source stepping back on: in a toy deck a sweep after `r
 
 `let const.vref_above = v(vref)[1]` for a vector that did not yet exist ended in "RHS ... invalid" once the vector was used, so the line deck sets every such vector at the top of its control section, before any analysis, while the current plot is const.
 
-## The line bench's DC rejection
+## The DC line deck's rejection
 
-The line bench prints `psrr_line_db`, -20 log10 of the VREF change over the supply change between the sweep points next to the corner supply: 3.28 and 3.32 V at 3.3 V, and one-sided at 2.5 V (2.50 and 2.52 V) and 3.6 V (3.58 and 3.60 V). At the corner's own temperature it agrees with psrr.psrr_db at 1 Hz:
+The DC line deck (`doc/runs/line_dc.sp`, the line bench until it moved to supply ramps) prints `psrr_line_db`, -20 log10 of the VREF change over the supply change between the sweep points next to the corner supply: 3.28 and 3.32 V at 3.3 V, and one-sided at 2.5 V (2.50 and 2.52 V) and 3.6 V (3.58 and 3.60 V). At the corner's own temperature it agrees with psrr.psrr_db at 1 Hz:
 
 | Corner | psrr_line_db | psrr_db at 1 Hz |
 |---|---|---|
@@ -80,7 +80,7 @@ The line bench prints `psrr_line_db`, -20 log10 of the VREF change over the supp
 | ss_cold, 2.5 V, -40 °C (2.50 to 2.52 V) | 77.5864 | 77.8287 |
 | ff_hot, 3.6 V, 125 °C (3.58 to 3.60 V) | 68.0377 | 68.0376 |
 
-These come from `signoff sim signoff/dogleg_vref.toml line --corner CORNER --at temp=T --samples 0` and `signoff sim signoff/dogleg_vref.toml psrr --corner CORNER --samples 0`, extracted core. A point of a sweep holds the solution before the last Newton update (a toy VREF with a square term read exactly the slope at the point before), which probably lets the figure match the small-signal slope more closely than the curvature over 20 mV would allow. Its error can reach the convergence tolerance of reltol = 1e-4, about 60 µV on VREF, against some 6 µV that a 20 mV step moves VREF at 70 dB, but it stayed under 0.25 dB at these three corners.
+These come from the first-release amplifier, with the DC deck as the line bench, `signoff sim signoff/dogleg_vref.toml line --corner CORNER --at temp=T --samples 0` and `signoff sim signoff/dogleg_vref.toml psrr --corner CORNER --samples 0`, extracted core. A point of a sweep holds the solution before the last Newton update (a toy VREF with a square term read exactly the slope at the point before), which probably lets the figure match the small-signal slope more closely than the curvature over 20 mV would allow. Its error can reach the convergence tolerance of reltol = 1e-4, about 60 µV on VREF, against some 6 µV that a 20 mV step moves VREF at 70 dB, but it stayed under 0.25 dB at these three corners.
 
 ## Runs
 
