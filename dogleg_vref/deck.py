@@ -26,7 +26,9 @@ EDGE = 1e-9
 SETTLED = 5e-6
 TRIM_TEMP = 27
 
-SOLVER = "option reltol=1e-4 method=gear"
+# trtol=1 shortens the power-ups' steps ahead of the start-up's edges, where the folded
+# amplifier's settling power-up stalled at tt and -40 C with the default (benches/startup.sp)
+SOLVER = "option reltol=1e-4 method=gear trtol=1"
 
 # A deck labels each analysis with the line `solving LABEL` just before it. ngspice prints one
 # "Doing analysis" line per analysis, and a note for each fallback after a failed Newton solve.
