@@ -2,7 +2,7 @@
 
 ## Design
 
-The second-release amplifier folds the PMOS pair into NMOS sinks and cascodes, with a degenerated PMOS mirror on vdda whose diode sits on the d1 side, and drives the gate node from a PMOS common source on vdda with the Miller capacitor and nulling resistor around it. Its tail, sinks, cascode line and core cascode bias come from an independent bias instead of the gate node. The candidate netlist is `folded-amplifier-candidate.txt` beside this note. It is not in `xschem/vref_amp.sch` yet, and the project still signs off the first-release amplifier.
+The second-release amplifier folds the PMOS pair into NMOS sinks and cascodes, with a degenerated PMOS mirror on vdda whose diode sits on the d1 side, and drives the gate node from a PMOS common source on vdda with the Miller capacitor and nulling resistor around it. Its tail, sinks, cascode line and core cascode bias come from an independent bias instead of the gate node. The candidate netlist of attempts 4 and 5 is `folded-amplifier-candidate.txt` beside this note. Attempt 6 is the amplifier drawn in `xschem/vref_amp.sch` (`folded-amplifier.md`).
 
 Every figure below comes from `signoff sim signoff/dogleg_vref.toml BENCH --corner CORNER --samples 0` with the candidate netlist copied over `build/xschem/vref_amp.spice`, on the extracted core, with the amplifier, start-up and trim from their schematics. These were scratch runs and are not repeated by CI.
 
@@ -15,6 +15,7 @@ Every figure below comes from `signoff sim signoff/dogleg_vref.toml BENCH --corn
 | 3 | core cascode bias 0.3 V lower (MP1 from 0.33 to 0.64 V source-drain at ff_hot) | still 146 iterations at ff_hot |
 | 4 | bias as an NMOS beta multiplier (K = 8) with a trickle start | 18 iterations at ff_hot. Loop gain 128.6, 130.0 and 117.2 dB, phase margin 73.1, 74.7 and 72.1 deg. DC PSRR 96.9, 99.7 and 71.8 dB. Lowest PSRR from 1 Hz to 10 MHz 34.2, 35.0 and 34.0 dB, and 51.9, 52.9 and 51.7 dB with 18 pF of cap_cmim on vref. Supply 26.4 uA at tt (with the first start-up rail). Noise at 1 kHz 0.646, 0.570 and 0.781 uV/rtHz. The line bench's down sweep at tt and -40 C stalled from its first step. The 10 ms start-up ramp stopped with "timestep too small" at tt and ff_hot. |
 | 5 | second stage 10/0.5 um at 1.5 uA, with the 0.3 uA start-up rail and vref_filter | loop gain 111.1, 115.4 and 97.6 dB, phase margin 74.3, 75.3 and 73.5 deg, settling 25.4, 31.7 and 20.1 us on the 10 us ramp. The line run at tt and -40 C now finishes (0.028 mV), but the operating point at ss_cold and 125 C does not converge in 8 minutes, even with 1000 Newton iterations allowed. With rshunt (1e12 and 1e10 Ohm) it converges to false states at 0.527 and 0.537 V. The 10 ms ramp at ff_hot stops with "timestep too small" at 3.0 ms in a core npn. |
+| 6 | beta-multiplier bias at I0 = 0.43 uA with a start node (MKA, MKB, MKR), mirror 20/0.5 um with RD balancing its drains, second stage 40/0.5 um at 2 I0, casc line copied from MC1 (the drawn amplifier) | loop gain 91.0, 92.4 and 83.4 dB, phase margin 73.7, 74.5 and 73.0 deg, supply 18.75 uA at tt. Every operating point of the loop, psrr and noise benches converges by Newton at the three corners, and under mismatch at tt and ss_cold. The line bench's first point at ss_cold and 125 C still misses Newton, gmin and source stepping, so the line bench now ramps the supply in a transient (`newton-npn-mismatch.md`). Under mismatch at ff_hot the loop bench's operating point misses Newton. |
 
 The stop of attempt 5 on the 10 ms ramp at ff_hot was the solver's, and the startup bench now finishes that run (`ramp-step-stalls.md`). In it the candidate's start-up releases and re-arms 13 times while vdda rises from 1.071 to 1.089 V, before it stays released, where the first-release amplifier's start-up releases for good at 0.81 V.
 
@@ -30,6 +31,6 @@ The candidate writes each unit string as one line, `NAME[1:N] a b`. Copied as it
 
 With `optran 1 0 0 50n 200u 200u` before its sweep (`pseudo-transient-fallback.md`), the line deck at ss_cold and 125 °C, `signoff sim signoff/dogleg_vref.toml line --corner ss_cold --samples 0` with the candidate over the amplifier's netlist, solved the 2.5 V point by the pseudo-transient to VREF 0.607489 V with the injector off, and its sweep went through (dvref_mv 0.139049, 118 s for the line deck). The deck before spent 342 s there in dynamic and true gmin stepping, source stepping and ngspice's own 10 µs pseudo-transient, ended at VREF 0.537554 V and failed its state check. The pseudo-transient's value is probably right, but ngspice 45 spoils every later point of the sweep after one (on the first-release amplifier at the same corner they read 55 to 88 µV high), so that dvref_mv cannot be used. The benches now refuse a run in which a pseudo-transient ran, and at this corner the line bench on the candidate prints sweep_up_steps = 4 (both gmin methods, source stepping and the pseudo-transient) and is refused after 351 s.
 
-## Next step
+## Status
 
-Start each AC and DC bench from the internal state of its power-up rather than from nodesets alone, or lower the candidate's DC gain toward 90 dB and check the operating points at the crossings of 2.5 V and 125 C before the amplifier replaces the first-release one. Nodesets alone are not enough even when they are exact: on the first-release amplifier at ss_cold and 125 °C, Newton failed after 101 iterations from nodesets that equal the DC solution to 9 digits on every circuit node.
+The drawn amplifier (attempt 6) has 83 to 93 dB of loop gain, so lower gain did not bring Newton back at ss_cold and 125 °C, nor under npn mismatch at ff_hot. Bisection of the mismatch libraries points at the npn13G2 area draw (`newton-npn-mismatch.md`). Nodesets alone are not enough even when they are exact: on the first-release amplifier at ss_cold and 125 °C, Newton failed after 101 iterations from nodesets that equal the DC solution to 9 digits on every circuit node.
