@@ -10,16 +10,15 @@ The filter cell vref_filter puts 18 pF of MIM capacitance on vref. With R_out of
   vdda ---+--------------+--------------------+-------------+-----------+
           |              |                    |             |           |
    vref_startup      vref_amp            MP1/MC1        MP2/MC2     MP3/MC3
-   sense npn on A,   tail, load mirror,  (Rs)  |        (Rs)  |     (Rs)  |
-   low rail lr,      second stage,             A              B           +--> vref
-   inverter pair,    Cc + Rz, nbias,      R1A  Q1       R0  R1B      vref_trim
-   injector -> A     pbias and casc       |   (8)       |    |       140 U + 16,8,4,2,1 U
-          |          lines                |          Q2 (64) |       <- trim[4:0]
+   sense npn on A,   beta-multiplier     (Rs)  |        (Rs)  |     (Rs)  |
+   low rail lr,      bias and its start,       A              B           +--> vref
+   inverter pair,    folded stage,        R1A  Q1       R0  R1B      vref_trim
+   injector -> A     PMOS second stage,   |   (8)       |    |       140 U + 16,8,4,2,1 U
+          |          Cc + Rz, casc line   |          Q2 (64) |       <- trim[4:0]
           +--> A     gate, casc --> all   |             |    |           |
                      core PMOS gates      |             |    |           |
   vssa ---------------------------------------------------------------------+
 ```
-
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | vdda | supply | 2.5 to 3.6 V | analog supply |
@@ -31,29 +30,32 @@ The filter cell vref_filter puts 18 pF of MIM capacitance on vref. With R_out of
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), tells you how to trim, load and simulate the reference in your circuit, and gives the electrical characteristics with their plots.
 
-Every figure below comes from `signoff run signoff/dogleg_vref.toml` (CI's `make test`, in a fresh clone). The core is simulated from its extracted layout (the drawn `vref_core`, with its wiring capacitance), and the amplifier, the start-up and the trim resistor from their schematics, with estimated loads on the nets between the blocks. signoff's table calls this mix "the schematic", because not every cell is drawn. The two model rows come from the model bench in the same run, which compares the Python model with these transistor runs. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
+Every figure below comes from `signoff run signoff/dogleg_vref.toml --release` in a fresh clone, which runs every row that CI's `make test` runs and plants every fault. The core is simulated from its extracted layout (the drawn `vref_core`, with its wiring capacitance), and the amplifier, the start-up and the trim resistor from their schematics, with estimated loads on the nets between the blocks. signoff's table calls this mix "the schematic", because not every cell is drawn. The two model rows come from the model bench in the same run, which compares the Python model with these transistor runs. The full table, with every corner, is in `build/signoff/dogleg_vref/spec/table.md` after a run.
 
 | Figure | Limit | Worst over tt, ss_cold, ff_hot | Where |
 |---|---|---|---|
-| VREF after power-up, code 16 | 0.582 to 0.618 V (tt) | 0.604 V | tt |
-| Box TC, -40 to 125 °C, trimmed code | 60 ppm/°C or less | 24.3 ppm/°C | ss_cold |
-| VREF at 27 °C after trim, 20 mismatch samples | within ±1 % | +0.33 % | tt, sample 17 |
-| Line sensitivity, 2.5 to 3.6 V | 3 mV or less | 0.37 mV | ff_hot, 125 °C |
-| DC PSRR | 50 dB or more | 68.0 dB (lowest from 1 Hz to 10 MHz 19.8 to 22.0 dB, not a row) | ff_hot |
-| Loop phase margin, 0.5 pF + 2 pF | 50° or more | 71.4° (DC loop gain 50.5 to 55.6 dB, crossover 422 to 463 kHz) | tt |
-| Start-up error from 100 µs after 2.5 V to the end of the run, 10 µs and 10 ms ramps | 1 % or less | 0.041 % | ff_hot, 10 ms |
-| Start-up time, 2.5 V to within 0.1 % for good, both ramps | 50 µs or less | 23.9 µs | ss_cold, 10 µs |
-| Start-up error under mismatch, ss_cold, 20 samples, both ramps | 1 % or less | 0.0000007 % | sample 19, 10 µs |
+| VREF after power-up, code 16 | 0.582 to 0.618 V (tt) | 0.6037 V | tt |
+| Box TC, -40 to 125 °C, trimmed code | 60 ppm/°C or less | 22.7 ppm/°C | ss_cold |
+| VREF at 27 °C after trim, 20 mismatch samples | within ±1 % | +0.30 % | ff_hot, sample 1 |
+| Line sensitivity, 2.5 to 3.6 V, supply ramps | 3 mV or less | 0.122 mV | ff_hot, 125 °C |
+| DC PSRR | 50 dB or more | 67.1 dB | ff_hot |
+| Lowest PSRR from 1 Hz to 10 MHz | 40 dB or more | 50.4 dB | ff_hot |
+| Loop phase margin, 0.5 pF + 2 pF | 50° or more | 73.0° (crossover 342 to 427 kHz) | ff_hot |
+| DC loop gain | 70 dB or more | 83.4 dB (92.4 dB at ss_cold) | ff_hot |
+| DC loop gain under mismatch, ss_cold, 20 samples | 60 dB or more | 90.4 dB | sample 13 |
+| Start-up error from 100 µs after 2.5 V to the end of the run, 10 µs and 10 ms ramps | 1 % or less | 0.019 % | ff_hot, 10 ms |
+| Start-up time, 2.5 V to within 0.1 % for good, both ramps | 50 µs or less | 29.6 µs | ss_cold, 10 µs |
+| Start-up error under mismatch, ss_cold, 20 samples, both ramps | 1 % or less | 0.0000007 % | sample 2, 10 µs |
 | Injector leakage, 125 °C | under 10 nA | 0.008 nA | ff_hot |
-| Supply current, 3.3 V | 40 µA or less | 32.7 µA (29.2 µA at ss_cold and 36.0 µA at ff_hot, `doc/runs/supply_corners.txt`) | tt |
-| TC after trim under mismatch (stretch) | 100 ppm/°C or less | 83.7 ppm/°C | ff_hot, sample 2 |
-| Output noise at 1 kHz (stretch) | 1 µV/√Hz or less | 0.90 µV/√Hz | ff_hot |
-| Amplifier offset before trim, mean ± 3 sigma of 20 samples | quoted | -2.8 to +3.0 mV | all three |
-| VREF error before trim, mean ± 3 sigma of 20 samples | quoted | -4.3 to +5.2 % | all three |
+| Supply current, 3.3 V | 40 µA or less, and 25 µA or less (own row) | 18.75 µA (15.7 µA at ss_cold and 22.9 µA at ff_hot, supply bench) | tt |
+| TC after trim under mismatch (stretch) | 100 ppm/°C or less | 105.6 ppm/°C, missed | ff_hot, sample 2 |
+| Output noise at 1 kHz (stretch) | 1 µV/√Hz or less, and 0.6 µV/√Hz or less (own goal) | 0.895 µV/√Hz, the goal missed | ff_hot |
+| Amplifier offset before trim, mean ± 3 sigma of 20 samples | quoted | -2.6 to +3.5 mV | all three |
+| VREF error before trim, mean ± 3 sigma of 20 samples | quoted | -4.0 to +4.2 % | all three |
 | Trim step, all 32 codes | 0.62 to 0.66 % | 0.639 to 0.657 % | ss_cold |
 | Largest hv device voltage, settled | 3.0 V or less | 2.85 V | ff_hot |
 | Model against transistors, -40 to 125 °C, trimmed code | 1 mV or less | 0.162 mV (model bench) | ss_cold |
-| VREF at 27 °C after trim, 2000 model chips | within ±1 % | +0.35 % (model) | tt |
+| VREF at 27 °C after trim, 2000 model chips | within ±1 % | -0.36 % (model) | ss_cold |
 
 The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Its planted fault `npn_ties_missing` is caught by lu_b_violations.
 
@@ -61,7 +63,7 @@ The planted faults of the whole circuit are `startup_sense_grounded`, caught by 
 
 `make test` in a fresh clone took 18 min 10 s of wall time and 125.3 min of CPU (7520 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 981 s for its rows and 74 s for its two faults that CI plants. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The slowest single run is the line bench at ss_cold and 125 °C, whose first point misses Newton and both gmin methods and is solved by source stepping, in about five minutes (`signoff sim signoff/dogleg_vref.toml line --corner ss_cold --samples 0`, which prints sweep_up_steps = 3 there, `doc/notes/pseudo-transient-fallback.md`). The CI run before the trim bench moved to operating points took 26 min 52 s and 180.1 CPU minutes.
 
-The DC loop gain is lower than planned (50.5 to 55.6 dB), because the second stage's load follows the gate node through the bias lines. The rows it serves are met with margin, and `doc/notes/second-stage-gain.md` gives the figures. A folded amplifier with an independent bias, which would raise the loop gain above 97 dB and the lowest PSRR to about 52 dB, is drawn up in `doc/notes/folded-amplifier-candidate.txt` but is not in the product, because its operating points do not converge at ss_cold and 125 °C (`doc/notes/folded-amplifier-convergence.md`). It and the rows and runs that wait for it are listed in `signoff/pending`, which `make test` prints. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`, on the schematic view), and the review of the plan in `doc/design_review.rst`.
+The error amplifier folds the core pair's drains into NMOS sinks and cascodes, loads them with a degenerated PMOS mirror, and drives the gate node from a PMOS common source on vdda with the Miller capacitor around it, so the gate node follows vdda above the loop's crossover. Every current of the amplifier, the tail, the sinks, the second stage and the core's cascode line, comes from a beta-multiplier bias of its own, which a start node turns on during the supply ramp. `doc/notes/folded-amplifier.md` describes it. Its DC loop gain is 83 to 93 dB, the only inner loop left is the bias's own (0.44 to 0.45, `doc/runs/inner_loops.txt`), and its open-loop DC transfer has no second balance at tt and ff_hot (`doc/runs/open_loop.txt`). Newton does not reach the operating point at 125 °C in every case: the line bench's first point at ss_cold and 125 °C, the loop bench under npn mismatch at ff_hot and the AC benches at some 125 °C crossings miss it (`doc/notes/newton-npn-mismatch.md`). The line bench therefore ramps the supply in a transient, every bench prints which solver fallbacks each analysis needed, and a run that reached ngspice's pseudo-transient is refused (`doc/notes/pseudo-transient-fallback.md`). The items still open are listed in `signoff/pending`, which `make test` prints. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`), and the review of the plan in `doc/design_review.rst`.
 
 The CPU time (user and system) of each bench at the typical corner, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 8` on the build of this release (extracted core), is given below. `signoff sim` runs every row of a bench at the corner it is given, so trim includes its 20 mismatch samples and startup its 20 samples at both ramps, which `signoff run` makes at ss_cold only. The trim bench powers each sample up once at code 16 and reads every code and temperature from operating points (`doc/runs/trim_ops_tt.txt` compares its figures with the earlier bench, which took 1838 CPU s at tt). The startup bench's 10 ms ramps set its time: the step is capped at 0.5 µs, because the core turns on within about 30 µs near 1.43 V and 10 µs steps stall there, so each such run takes about 20,400 time points (`doc/runs/bench_times.txt` records the step caps that were tried). KLU cut that bench from 3869 to 3418 CPU s.
 
@@ -102,35 +104,35 @@ The bench takes the trim code by the trim bench's own rule, sweeps the whole cir
 
 | Corner | Code | Model against circuit | Model box TC | Circuit box TC (trim bench) |
 |---|---|---|---|---|
-| tt | 17 | 0.072 mV | 9.9 ppm/°C | 9.6 ppm/°C |
-| ss_cold | 18 | 0.162 mV | 25.6 ppm/°C | 24.3 ppm/°C |
-| ff_hot | 17 | 0.042 mV | 9.1 ppm/°C | 9.4 ppm/°C |
+| tt | 17 | 0.072 mV | 9.1 ppm/°C | 8.9 ppm/°C |
+| ss_cold | 18 | 0.162 mV | 24.0 ppm/°C | 22.7 ppm/°C |
+| ff_hot | 16 | 0.041 mV | 12.7 ppm/°C | 12.9 ppm/°C |
 
-The model then trims 2000 chips at each corner by the same rule (VREF at code 16, the code map, the nearer neighbour), with the npn areas, rppd units, mirror branches and offsets drawn from the measured sigmas (8.8 % per npn, 0.90 % per unit, 0.12 % per mirror branch and 1.43 mV of offset at tt), each source with a fixed seed. Each chip's worst error over temperature is its 12-bit gain error at full scale (1 % is 40.96 LSB).
+The model then trims 2000 chips at each corner by the same rule (VREF at code 16, the code map, the nearer neighbour), with the npn areas, rppd units, mirror branches and offsets drawn from the measured sigmas (8.8 % per npn, 0.91 % per unit, 0.12 % per mirror branch and 1.55 mV of offset at tt), each source with a fixed seed. Each chip's worst error over temperature is its 12-bit gain error at full scale (1 % is 40.96 LSB).
 
 | Corner | Gain error, mean | 3 sigma | Worst | Trimmed at 27 °C, worst | Box TC, mean / 3 sigma / worst |
 |---|---|---|---|---|---|
-| tt | -4.8 LSB | 47.5 LSB | -45.1 LSB | +0.35 % | 23.2 / 44.6 / 95.6 ppm/°C |
-| ss_cold | -3.7 LSB | 55.9 LSB | -42.1 LSB | -0.35 % | 30.9 / 57.0 / 112.9 ppm/°C |
-| ff_hot | -7.0 LSB | 46.2 LSB | -51.2 LSB | +0.35 % | 23.0 / 45.5 / 94.2 ppm/°C |
+| tt | -5.9 LSB | 46.3 LSB | -48.7 LSB | +0.36 % | 23.1 / 43.5 / 93.1 ppm/°C |
+| ss_cold | -4.0 LSB | 54.6 LSB | +47.3 LSB | -0.36 % | 30.0 / 55.5 / 111.3 ppm/°C |
+| ff_hot | -8.5 LSB | 47.2 LSB | -54.7 LSB | -0.35 % | 24.3 / 47.1 / 98.6 ppm/°C |
 
-The transistor row tc_mismatch (20 samples each, last CI run) gives a mean of 30.4, 34.6 and 30.7 ppm/°C and 3 sigma of 58.4, 58.4 and 69.0 ppm/°C at tt, ss_cold and ff_hot. The model's mean is 24, 11 and 25 % lower, and its 3 sigma 24, 2 and 34 % lower, at tt, ss_cold and ff_hot. Its npn sigma (8.8 % from 64 devices of one seed) is below the 10 % that the kit's mismatch model states, which accounts for about half of that gap. Some of the 2000 chips exceed 100 ppm/°C (the worst is 112.9 ppm/°C at ss_cold) where the 20 transistor samples did not.
+The transistor row tc_mismatch (20 samples each, release run) gives a mean of 30.3, 32.7 and 32.9 ppm/°C and 3 sigma of 66.1, 63.1 and 78.4 ppm/°C at tt, ss_cold and ff_hot, and its worst sample, 105.6 ppm/°C at ff_hot, misses the stretch limit of 100 ppm/°C. The model's mean is 24, 8 and 26 % lower, and its 3 sigma 34, 12 and 40 % lower. Its npn sigma (8.8 % from 64 devices of one seed) is below the 10 % that the kit's mismatch model states, and it holds the amplifier's offset constant over temperature, which the transistor samples do not. Some of the 2000 chips exceed 100 ppm/°C (the worst is 111.3 ppm/°C at ss_cold).
 
 The scale trim removes a constant-shaped error almost entirely and a PTAT-shaped one only in part. At tt, one sigma of each term gives, before and after an ideal scale trim at 27 °C:
 
 | Term, one sigma | Error before trim | Largest error left after trim | TC spread of 2000 chips, 3 sigma |
 |---|---|---|---|
-| amplifier offset, 1.43 mV (constant) | 8.0 mV | 0.019 mV | 0.5 ppm/°C |
-| npn area ratio, Q1 group (PTAT) | 5.7 mV | 1.49 mV | 44.5 ppm/°C |
-| mirror, MP1 against MP2 | 0.63 mV | 0.055 mV | 4.1 ppm/°C (all three branches) |
+| amplifier offset, 1.55 mV (constant) | 8.7 mV | 0.020 mV | 0.6 ppm/°C |
+| npn area ratio, Q1 group (PTAT) | 5.7 mV | 1.50 mV | 43.5 ppm/°C |
+| mirror, MP1 against MP2 | 0.63 mV | 0.055 mV | 3.7 ppm/°C (all three branches) |
 | mirror, MP3 against MP2 | 1.10 mV | 0.096 mV | |
-| R1/R0 | 0.57 mV | 0.15 mV | 4.2 ppm/°C (all units) |
+| R1/R0 | 0.57 mV | 0.15 mV | 3.8 ppm/°C (all units) |
 
-The offset gain is 5.6 (8.0 mV for 1.43 mV), and the trim leaves 0.2 % of the offset's error. The npn area ratio sets the TC under mismatch at every corner, and the mirror, degenerated by Rs, is a tenth of it.
+The offset gain is 5.6 (8.7 mV for 1.55 mV), and the trim leaves 0.2 % of the offset's error. The npn area ratio sets the TC under mismatch at every corner, and the mirror, degenerated by Rs, is a tenth of it.
 
-The model's output density at 1 kHz is 0.758 µV/√Hz at tt and code 17, against 0.763 µV/√Hz from the noise bench at code 16 (R_out is 0.65 % smaller at code 17). The amplifier gives 51 % of the noise power at 1 kHz and the core 48 %. Integrated from 1 Hz to 1 MHz, the range of the `.noise` run (the specification gives no band for the ADC), the noise is 123 µV rms, which is 0.84 LSB rms at 12 bits, and 61 % of that noise power comes from the core. The 18 pF filter on vref halved this figure (239 µV rms before it), because it rolls off the density above about 50 kHz. The model's noise is at 27 °C at every corner, so only the tt figure compares with the noise bench, which runs at each corner's temperature.
+The model's output density at 1 kHz is 0.767 µV/√Hz at tt and code 17, against 0.771 µV/√Hz from the noise bench at code 16 (R_out is 0.65 % smaller at code 17). The amplifier gives 54 % of the noise power at 1 kHz and the core 46 %. Integrated from 1 Hz to 1 MHz, the range of the `.noise` run (the specification gives no band for the ADC), the noise is 137 µV rms, which is 0.94 LSB rms at 12 bits, and 54 % of that noise power comes from the core. The 18 pF filter on vref rolls off the density above about 50 kHz. The model's noise is at 27 °C at every corner, so only the tt figure compares with the noise bench, which runs at each corner's temperature.
 
-These figures come from `signoff sim signoff/dogleg_vref.toml model --corner CORNER` on the extracted core, and the model bench runs in CI at every corner. `make model-long` repeats it with 10,000 chips on a 1 °C grid and writes `doc/runs/model_long.txt`. Its last run gave, at tt, ss_cold and ff_hot, a gain error of -5.3, -3.4 and -7.0 LSB mean, 47.9, 57.1 and 46.7 LSB at 3 sigma and 54.6, 55.8 and -51.8 LSB worst, a box TC of 23.9, 31.5 and 23.5 ppm/°C mean, 46.2, 59.7 and 45.8 at 3 sigma and 117.1, 134.5 and 105.9 worst, and a trimmed error at 27 °C of +0.36, -0.36 and +0.36 % worst, so the mean and 3 sigma of the 2000-chip runs hold to within 1.2 LSB, and the worst chip, in gain error and in TC, grows with the number of chips.
+These figures come from the model bench of the release run (the same figures as `signoff sim signoff/dogleg_vref.toml model --corner CORNER`) on the extracted core, and the model bench runs in CI at every corner. `make model-long` repeats it with 10,000 chips on a 1 °C grid and writes `doc/runs/model_long.txt`. Its last run, made with the first-release amplifier and not repeated since, gave at tt, ss_cold and ff_hot a gain error of -5.3, -3.4 and -7.0 LSB mean, 47.9, 57.1 and 46.7 LSB at 3 sigma and 54.6, 55.8 and -51.8 LSB worst, a box TC of 23.9, 31.5 and 23.5 ppm/°C mean, 46.2, 59.7 and 45.8 at 3 sigma and 117.1, 134.5 and 105.9 worst, and a trimmed error at 27 °C of +0.36, -0.36 and +0.36 % worst, so the mean and 3 sigma of that circuit's 2000-chip runs held to within 1.2 LSB, and the worst chip, in gain error and in TC, grew with the number of chips.
 
 The planted fault `trim_segment_short` draws the 16-unit trim segment with 8 units. The whole circuit at the nominal corners still trims correctly, because its codes stay at 16 and above, but a chip that the trim rule sends below code 16 ends about 5 % low, and the row model_trimmed fails (worst chip -5.09 % at tt).
 

@@ -33,36 +33,37 @@ At 3.6 V the largest settled voltage on any hv device is 2.85 V (ff_hot), under 
 
 ## Electrical characteristics
 
-Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -40 °C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 3.6 V, 125 °C, bcs), and over the mismatch samples where a row has them. Typ is the tt corner without mismatch. The crossings of supply, temperature and passives in `doc/runs/crossings.txt` were run on the schematic view of the first circuit, before the core was drawn and before the 0.3 µA start-up rail and the filter, so they are not part of Min and Max. Their worst figures were a line sensitivity of 0.410 mV, a DC PSRR of 67.39 dB and a supply current of 37.7 µA. The Limit column gives the limit of the row that judges the figure, from `signoff/dogleg_vref.limits.toml` or `signoff/dogleg_vref.toml`.
+Min and Max are taken over the corners tt (3.3 V, 27 °C), ss_cold (ss, 2.5 V, -40 °C, resistors, capacitors and HBTs wcs) and ff_hot (ff, 3.6 V, 125 °C, bcs), and over the mismatch samples where a row has them. Typ is the tt corner without mismatch. "Release run" is `signoff run signoff/dogleg_vref.toml --release` in a fresh clone (`doc/runs/signoff_release.txt`), which runs every row that CI runs. The crossings of supply, temperature and passives (`doc/runs/crossings.txt`) are not part of Min and Max. Every figure measured there met its limit, and five benches gave no figure at one or two crossings because their operating point was not solved. The Limit column gives the limit of the row that judges the figure, from `signoff/dogleg_vref.limits.toml` or `signoff/dogleg_vref.toml`.
 
 | Parameter | Min | Typ | Max | Unit | Limit | Source |
 |---|---|---|---|---|---|---|
-| VREF at code 16 after power-up, before trim | 0.601 | 0.604 | 0.605 | V | 0.582 to 0.618 at tt, 0.54 to 0.66 at every corner | extracted core, CI |
-| VREF error from 0.600 V at 27 °C after trim, 20 mismatch samples per corner | -0.31 | | +0.33 | % | ±1 | extracted core, CI |
-| Box TC, -40 to 125 °C, at the trimmed code | 9.4 | 9.6 | 24.3 | ppm/°C | 60 or less | extracted core, CI |
-| Box TC at the trimmed code, 20 mismatch samples per corner | 8.2 | | 83.7 | ppm/°C | 100 or less (stretch) | extracted core, CI |
-| Line sensitivity, vdda 2.5 to 3.6 V, at -40 °C and at 125 °C | 0.23 | | 0.37 | mV | 3 or less | extracted core, CI |
-| PSRR at DC (1 Hz) | 68.0 | 71.5 | 77.8 | dB | 50 or more | extracted core, CI |
-| PSRR at 1 kHz | 54.0 | 54.7 | 54.7 | dB | | extracted core, CI |
-| Lowest PSRR from 1 Hz to 10 MHz, at 150 to 250 kHz | 19.8 | 21.4 | 22.0 | dB | | extracted core, CI |
-| Loop phase margin | 71.4 | 71.4 | 72.0 | ° | 50 or more | extracted core, CI |
-| DC loop gain | 50.5 | 53.6 | 55.6 | dB | | extracted core, CI |
-| Loop unity-gain frequency | 422 | 463 | 463 | kHz | | extracted core, CI |
-| Output noise density at 1 kHz | 0.66 | 0.76 | 0.90 | µV/√Hz | 1 or less (stretch) | extracted core, CI |
-| Largest VREF error from 100 µs after vdda reaches 2.5 V to the end of the run, 10 µs and 10 ms ramps | 0 | | 0.041 | % | 1 or less | extracted core, CI |
-| Settling time from vdda at 2.5 V to VREF within 0.1 %, 10 µs ramp (0 on the 10 ms ramp) | 13.3 | 17.7 | 23.9 | µs | 50 or less | extracted core, CI |
-| Largest VREF error from 100 µs after vdda reaches 2.5 V, 20 mismatch samples at ss_cold, both ramps | 0 | | 0.0000007 | % | 1 or less | extracted core, CI |
-| Start-up injector current once settled, 125 °C | 0.0034 | 0.0054 | 0.0080 | nA | under 10 | extracted core, CI |
-| Supply current (tt at 3.3 V, ss_cold at 2.5 V, ff_hot at 3.6 V) | 29.2 | 32.7 | 36.0 | µA | 40 or less, at tt | extracted core, CI (Typ), `doc/runs/supply_corners.txt` (Min, Max) |
-| Trim step between neighbouring codes, all 32 codes | 0.639 | | 0.657 | % | 0.62 to 0.66 | extracted core, CI |
-| Amplifier offset before trim, mean ± 3 sigma of 20 samples | -2.8 | | +3.0 | mV | quoted | extracted core, CI |
-| VREF error before trim, mean ± 3 sigma of 20 samples | -4.3 | | +5.2 | % | quoted | extracted core, CI |
-| Model against transistors, -40 to 125 °C, at the trimmed code | 0.042 | 0.072 | 0.162 | mV | 1 or less | model and extracted core, model bench |
-| VREF error from 0.600 V at 27 °C after trim, 2000 chips per corner | -0.35 | | +0.35 | % | ±1 | model, model bench |
-| Gain error, each chip's worst over -40 to 125 °C, mean ± 3 sigma of 2000 chips | -59.6 | -4.8 | +52.2 | LSB | | model, model bench |
-| Output noise from 1 Hz to 1 MHz, 27 °C | 121 | 123 | 126 | µV rms | | model, model bench |
+| VREF at code 16 after power-up, before trim | 0.600 | 0.604 | 0.605 | V | 0.582 to 0.618 at tt, 0.54 to 0.66 at every corner | extracted core, release run |
+| VREF error from 0.600 V at 27 °C after trim, 20 mismatch samples per corner | -0.29 | | +0.30 | % | ±1 | extracted core, release run |
+| Box TC, -40 to 125 °C, at the trimmed code | 8.9 | 8.9 | 22.7 | ppm/°C | 60 or less | extracted core, release run |
+| Box TC at the trimmed code, 20 mismatch samples per corner | 7.0 | | 105.6 | ppm/°C | 100 or less (stretch, missed) | extracted core, release run |
+| Line sensitivity, vdda ramped 2.5 to 3.6 V, at -40 °C and at 125 °C | 0.014 | | 0.122 | mV | 3 or less | extracted core, release run |
+| PSRR at DC (1 Hz) | 67.1 | 89.1 | 97.1 | dB | 50 or more | extracted core, release run |
+| PSRR at 1 kHz | 67.1 | 87.1 | 89.7 | dB | | extracted core, release run |
+| Lowest PSRR from 1 Hz to 10 MHz, at 0.7 to 0.9 MHz | 50.4 | 51.2 | 53.0 | dB | 40 or more | extracted core, release run |
+| Loop phase margin | 73.0 | 73.7 | 74.5 | ° | 50 or more | extracted core, release run |
+| DC loop gain | 83.4 | 91.0 | 92.4 | dB | 70 or more | extracted core, release run |
+| DC loop gain, 20 mismatch samples at ss_cold | 90.4 | | 92.8 | dB | 60 or more | extracted core, release run |
+| Loop unity-gain frequency | 342 | 390 | 427 | kHz | | extracted core, release run |
+| Output noise density at 1 kHz | 0.69 | 0.77 | 0.90 | µV/√Hz | 1 or less (stretch), 0.6 or less (goal, missed) | extracted core, release run |
+| Largest VREF error from 100 µs after vdda reaches 2.5 V to the end of the run, 10 µs and 10 ms ramps | 0 | | 0.019 | % | 1 or less | extracted core, release run |
+| Settling time from vdda at 2.5 V to VREF within 0.1 %, 10 µs ramp (0 on the 10 ms ramp) | 17.5 | 23.3 | 29.6 | µs | 50 or less | extracted core, release run |
+| Largest VREF error from 100 µs after vdda reaches 2.5 V, 20 mismatch samples at ss_cold, both ramps | 0 | | 0.0000007 | % | 1 or less | extracted core, release run |
+| Start-up injector current once settled, 125 °C | 0.0034 | 0.0054 | 0.0080 | nA | under 10 | extracted core, release run |
+| Supply current (tt at 3.3 V, ss_cold at 2.5 V, ff_hot at 3.6 V) | 15.7 | 18.75 | 22.9 | µA | 40 or less, and 25 or less (own), at tt | extracted core, release run (Typ), supply bench at ss_cold and ff_hot (Min, Max) |
+| Trim step between neighbouring codes, all 32 codes | 0.639 | | 0.657 | % | 0.62 to 0.66 | extracted core, release run |
+| Amplifier offset before trim, mean ± 3 sigma of 20 samples | -2.6 | | +3.5 | mV | quoted | extracted core, release run |
+| VREF error before trim, mean ± 3 sigma of 20 samples | -4.0 | | +4.2 | % | quoted | extracted core, release run |
+| Model against transistors, -40 to 125 °C, at the trimmed code | 0.041 | 0.072 | 0.162 | mV | 1 or less | model and extracted core, model bench |
+| VREF error from 0.600 V at 27 °C after trim, 2000 chips per corner | -0.36 | | +0.36 | % | ±1 | model, model bench |
+| Gain error, each chip's worst over -40 to 125 °C, mean ± 3 sigma of 2000 chips | -58.6 | -5.9 | +50.6 | LSB | | model, model bench |
+| Output noise from 1 Hz to 1 MHz, 27 °C | 134 | 137 | 142 | µV rms | | model, model bench |
 
-In the Source column, "extracted core" marks the transistor runs, which signoff's table calls "the schematic" because not every cell is drawn. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "CI" is `signoff run signoff/dogleg_vref.toml` in CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz, the lowest PSRR from 1 Hz to 10 MHz, the DC loop gain and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) (`dogleg_vref/model.py`), built from block runs at each corner by the model bench, `signoff sim signoff/dogleg_vref.toml model --corner CORNER`, which CI runs as bench `model`. The model's agreement compares it with a sweep of the whole transistor circuit in the same bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
+In the Source column, "extracted core" marks the transistor runs, which signoff's table calls "the schematic" because not every cell is drawn. They simulate vref_core from its extracted layout (with its wiring capacitance) and the amplifier, the start-up and the trim resistor from their schematics, with estimated wire loads between the blocks. "Release run" is `signoff run signoff/dogleg_vref.toml --release` in a fresh clone, which runs the same rows as CI's `make test`. The figures of these rows are in `spec/values.csv` of that run, and the worst of each is in the results table of `README.md`. The PSRR at 1 kHz and the unity-gain frequency are printed by the same run's psrr and loop benches but are not rows. "model" is the Python model of VREF(T) (`dogleg_vref/model.py`), built from block runs at each corner by the model bench, `signoff sim signoff/dogleg_vref.toml model --corner CORNER`, which CI runs as bench `model`. The model's agreement compares it with a sweep of the whole transistor circuit in the same bench. The gain error is given in 12-bit LSB at full scale (1 % of VREF is 40.96 LSB).
 
 ## Trimming
 
@@ -94,14 +95,14 @@ VREF from -40 to 125 °C at the trimmed code, at each corner (bold) and for its 
 
 The start-up senses node A of the core with an npn and injects current until the core conducts, then switches its injector off. Once settled, the injector carries under 0.01 nA. VREF stays within 0.05 % of its final value from 100 µs after vdda reaches 2.5 V for supply ramps from 10 µs to 10 ms.
 
-VREF can rise above its final value during the ramp. The startup bench prints the highest VREF of the run above the final value as overshoot_pct (extracted core, `signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`):
+VREF can rise above its final value during the ramp. The startup bench prints the highest VREF of the run above the final value as overshoot_pct (extracted core, startup bench of the release run):
 
 | Ramp | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 10 µs | 0.000002 % | 0.000001 % | 4.03 % (0.625 V) |
-| 10 ms | 0.69 % | 2.23 % | 0.017 % |
+| 10 µs | 0.0000015 % | 0.000001 % | 0.00000001 % |
+| 10 ms | 0.91 % | 1.78 % | 0.019 % |
 
-On the 10 µs ramp at ff_hot, VREF peaks near 0.625 V before it settles to 0.601 V, and it is inside 0.1 % of its final value 13.3 µs after vdda reaches 2.5 V. On the 10 ms ramp, VREF passes 0.1 V when vdda reaches 1.18 V at tt, 1.42 V at ss_cold and 0.80 V at ff_hot, and it peaks when vdda is at 1.46 V (tt) and 1.54 V (ss_cold), well before vdda reaches 2.5 V. At ff_hot its small overshoot is the line sensitivity at the end of the ramp (3.6 V). The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 17.7 µs at tt, 23.9 µs at ss_cold and 13.3 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (row startup_time in CI). The 18 pF filter on vref adds about 13 µs at tt and 21 µs at ss_cold to these times (startup bench before and after the filter was added, `signoff sim signoff/dogleg_vref.toml startup --corner CORNER --samples 0`, extracted core).
+On the 10 µs ramp VREF rises to its final value without overshoot at every corner. On the 10 ms ramp, VREF passes 0.1 V when vdda reaches 1.13 V at tt, 1.37 V at ss_cold and 0.76 V at ff_hot, and it peaks when vdda is at 1.51 V (tt, 0.609 V) and 1.70 V (ss_cold, 0.615 V), well before vdda reaches 2.5 V. At ff_hot its small overshoot is the line sensitivity near the end of the ramp. The settling error is checked from 100 µs after vdda reaches 2.5 V to the end of the run, so your ADC should not convert before then. The settling time, from vdda reaching 2.5 V to VREF within 0.1 % of its final value for good (row startup_time, 50 µs or less), is 23.3 µs at tt, 29.6 µs at ss_cold and 17.5 µs at ff_hot with the 10 µs ramp, and 0 with the 10 ms ramp, on which VREF is within 0.1 % before vdda reaches 2.5 V (release run). The amplifier's bias starts during the ramp, through a start node of its own (`doc/notes/folded-amplifier.md`).
 
 ![Start-up after a 10 µs and a 10 ms supply ramp](startup.png)
 
@@ -111,7 +112,7 @@ vdda and VREF after supply ramps of 10 µs and 10 ms at each corner's supply and
 
 ![PSRR against frequency](psrr.png)
 
-PSRR from vdda to vref at code 16, with 0.5 pF and 2 pF on vref. The rejection is 3 dB below its DC value at 80 to 250 Hz and falls by about 20 dB per decade above that, because the amplifier's Miller capacitor holds the gate node to ground. The 18 pF filter on vref turns the curve up above about 200 kHz, so the lowest rejection from 1 Hz to 10 MHz is 19.8 to 22.0 dB, at 150 to 250 kHz. Filter vdda if your buffer needs more rejection there. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+PSRR from vdda to vref at code 16, with 0.5 pF and 2 pF on vref. The rejection is 3 dB below its DC value at 0.5 to 18 kHz (the hot corner, with the lowest DC rejection, holds it longest) and then falls towards the loop's crossover. Above the crossover the amplifier's gate node follows vdda through the Miller capacitor, and the 18 pF filter on vref rolls off what remains, so the lowest rejection from 1 Hz to 10 MHz is 50.4 to 53.0 dB, at 0.7 to 0.9 MHz. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ![Loop gain and phase](loop_gain.png)
 
@@ -119,7 +120,7 @@ Loop gain and phase, from Tian's method at the break between the amplifier's gat
 
 ![Output noise density](noise.png)
 
-Output noise density at vref, code 16. Flicker noise sets the density below about 1 kHz (24 to 34 µV/√Hz at 1 Hz). Above it the density flattens at 0.31 to 0.42 µV/√Hz (100 kHz) and falls above a few hundred kilohertz. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
+Output noise density at vref, code 16. Flicker noise sets the density below about 1 kHz (28 to 36 µV/√Hz at 1 Hz). Above it the density falls to 0.41 to 0.52 µV/√Hz at 10 kHz and 0.15 to 0.25 µV/√Hz at 100 kHz, as the 18 pF filter rolls it off. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
 ## Gain error of the ADC
 
@@ -127,11 +128,11 @@ The reference sets the ADC's gain, so its error at full scale is its relative er
 
 | Corner | Mean | 3 sigma | Worst chip |
 |---|---|---|---|
-| tt | -4.8 LSB | 47.5 LSB | -45.1 LSB |
-| ss_cold | -3.7 LSB | 55.9 LSB | -42.1 LSB |
-| ff_hot | -7.0 LSB | 46.2 LSB | -51.2 LSB |
+| tt | -5.9 LSB | 46.3 LSB | -48.7 LSB |
+| ss_cold | -4.0 LSB | 54.6 LSB | +47.3 LSB |
+| ff_hot | -8.5 LSB | 47.2 LSB | -54.7 LSB |
 
-Budget about 50 LSB (1.2 %) of gain error for the reference over temperature, or calibrate the ADC's gain at your operating temperature. Most of the drift comes from the area mismatch of the npn devices, whose error is PTAT in shape, so a trim at one temperature removes it only at that temperature. The amplifier's offset is constant in shape, and the trim removes nearly all of it (8.0 mV of VREF before trim for one sigma, 0.02 mV after).
+Budget about 55 LSB (1.3 %) of gain error for the reference over temperature, or calibrate the ADC's gain at your operating temperature. Most of the drift comes from the area mismatch of the npn devices, whose error is PTAT in shape, so a trim at one temperature removes it only at that temperature. The amplifier's offset is constant in shape, and the trim removes nearly all of it (8.7 mV of VREF before trim for one sigma, 0.02 mV after).
 
 ![Gain error of 2000 model chips](model_gain_error.png)
 
@@ -141,7 +142,7 @@ Each chip's worst gain error over temperature, at each corner. Source: model. Ru
 
 VREF(T) of the transistor circuit at the code that its trim chose, against the model at the same code, with their difference. The model stays within 0.17 mV of the circuit at every corner, against a limit of 1 mV. Source: model and extracted core. Run: bench model of `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
-The output noise integrated from 1 Hz to 1 MHz at 27 °C is 121 to 126 µV rms (0.82 to 0.86 LSB rms), about half of what it was before the 18 pF filter, which rolls off the density above about 50 kHz. The specification gives no band for the ADC, so this range is that of the `.noise` run. Filter VREF or sample it with a narrower bandwidth if your ADC needs less.
+The output noise integrated from 1 Hz to 1 MHz at 27 °C is 134 to 142 µV rms (0.92 to 0.97 LSB rms, model bench of the release run), with the 18 pF filter rolling off the density above about 50 kHz. The specification gives no band for the ADC, so this range is that of the `.noise` run. Filter VREF or sample it with a narrower bandwidth if your ADC needs less.
 
 ## Simulating it in your circuit
 
@@ -154,9 +155,9 @@ A plain operating point of this circuit can run for minutes in gmin and source s
 3. Write the last point with `set filetype=ascii` and `write`, and put a `.nodeset` on every circuit node of the reference from it. Leave out device-internal nodes and the nodes that your sources drive.
 4. Run your DC, AC or noise analysis with those nodesets, so that its own operating point starts from the settled state.
 
-Where Newton does not converge from the nodesets, ngspice steps gmin and then the sources, and last runs a pseudo-transient. Refuse a run in which that pseudo-transient ran before a `.dc` sweep point or an AC or noise analysis. ngspice 45 keeps the pseudo-transient's integration coefficients, so a later sweep point carries the junction charges as in a transient step (VREF 55 to 88 µV high in the line bench at ss_cold and 125 °C), and AC linearizes differently. The benches refuse such a run (`doc/notes/pseudo-transient-fallback.md`).
+Where Newton does not converge from the nodesets, ngspice steps gmin and then the sources, and last runs a pseudo-transient. Refuse a run in which that pseudo-transient ran before a `.dc` sweep point or an AC or noise analysis. ngspice 45 keeps the pseudo-transient's integration coefficients, so a later sweep point carries the junction charges as in a transient step (VREF 55 to 88 µV high in a DC line sweep at ss_cold and 125 °C), and AC linearizes differently. The benches refuse such a run (`doc/notes/pseudo-transient-fallback.md`). At 125 °C Newton can miss the operating point even from exact nodesets (`doc/notes/newton-npn-mismatch.md`), so for DC transfers at 125 °C ramp the supply slowly in a transient after the power-up, as the line bench does (about 1 V/ms, which adds some 10 µV of lag to VREF).
 
-A nodeset on every node makes each Newton iteration of that operating point slow, about 0.34 s on the extracted core against 3 ms without nodesets. The trim bench puts nodesets only on the nets where a transistor or an npn sits (`active_nodes` in `dogleg_vref/deck.py`), which solves its operating points about 15 times faster. A sweep from that start can step onto another balance of the first-release amplifier, as the line bench's supply sweep did at tt and -40 °C (`doc/notes/nodeset-cost.md`), so check VREF at every point of a sweep. KLU (`option klu`) is faster on the ramped power-up, but it takes no nodeset.
+A nodeset on every node makes each Newton iteration of that operating point slow, about 0.34 s on the extracted core against 3 ms without nodesets. The trim bench puts nodesets only on the nets where a transistor or an npn sits (`active_nodes` in `dogleg_vref/deck.py`), which solves its operating points about 15 times faster. A sweep from that start stepped onto another balance of the first-release amplifier, as the line bench's supply sweep did at tt and -40 °C (`doc/notes/nodeset-cost.md`), so check VREF at every point of a sweep. KLU (`option klu`) is faster on the ramped power-up, but it takes no nodeset.
 
 `dogleg_vref/settled.py` and `dogleg_vref/deck.py` do exactly this for the benches (`power_up` with `keep_state=True`, then `nodesets`), and `python3 -m dogleg_vref.settled DECK` runs a deck that instantiates the reference as `xdut`. For a transient of your whole circuit, ramp the supply with `uic` and the same step limit, and the reference starts by itself.
 
