@@ -61,11 +61,11 @@ The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes D
 
 The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector was needed with the 1.58 µA start-up rail, and both faults showed it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stayed dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. Neither fault has been planted since the rail was lowered to 0.3 µA and the filter was added, so these counts, and the release run below that caught both, are from the older circuit. The two patches were regenerated on the new rail and apply, and the next release run plants them again. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone of the older circuit planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time.
 
-`make test` in a fresh clone took 18 min 10 s of wall time and 125.3 min of CPU (7520 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), nearly all of it in `signoff run signoff/dogleg_vref.toml`: 981 s for its rows and 74 s for its two faults that CI plants. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The slowest single run is the line bench at ss_cold and 125 °C, whose first point misses Newton and both gmin methods and is solved by source stepping, in about five minutes (`signoff sim signoff/dogleg_vref.toml line --corner ss_cold --samples 0`, which prints sweep_up_steps = 3 there, `doc/notes/pseudo-transient-fallback.md`). The CI run before the trim bench moved to operating points took 26 min 52 s and 180.1 CPU minutes.
+`make test` in a fresh clone of e7cf5bf took 20 min 21 s of wall time and 118.0 min of CPU (7082 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), while two start-up faults of a release run took two more cores. Nearly all of it is `signoff run signoff/dogleg_vref.toml`: 1091 s for its rows and 96 s for its three faults that CI plants, and both configurations ended in SIGNOFF PASS. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The rows under mismatch take the largest share of the CPU: the 40 start-up runs of startup_mismatch and the 20 loop runs of loop_gain_mismatch, both at ss_cold. The line bench now ramps its supply in a transient and no longer spends minutes in gmin stepping at ss_cold and 125 °C. The CI run before the folded amplifier took 18 min 10 s and 125.3 CPU minutes.
 
 The error amplifier folds the core pair's drains into NMOS sinks and cascodes, loads them with a degenerated PMOS mirror, and drives the gate node from a PMOS common source on vdda with the Miller capacitor around it, so the gate node follows vdda above the loop's crossover. Every current of the amplifier, the tail, the sinks, the second stage and the core's cascode line, comes from a beta-multiplier bias of its own, which a start node turns on during the supply ramp. `doc/notes/folded-amplifier.md` describes it. Its DC loop gain is 83 to 93 dB, the only inner loop left is the bias's own (0.44 to 0.45, `doc/runs/inner_loops.txt`), and its open-loop DC transfer has no second balance at tt and ff_hot (`doc/runs/open_loop.txt`). Newton does not reach the operating point at 125 °C in every case: the line bench's first point at ss_cold and 125 °C, the loop bench under npn mismatch at ff_hot and the AC benches at some 125 °C crossings miss it (`doc/notes/newton-npn-mismatch.md`). The line bench therefore ramps the supply in a transient, every bench prints which solver fallbacks each analysis needed, and a run that reached ngspice's pseudo-transient is refused (`doc/notes/pseudo-transient-fallback.md`). The items still open are listed in `signoff/pending`, which `make test` prints. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`), and the review of the plan in `doc/design_review.rst`.
 
-The CPU time (user and system) of each bench at the typical corner, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 8` on the build of this release (extracted core), is given below. `signoff sim` runs every row of a bench at the corner it is given, so trim includes its 20 mismatch samples and startup its 20 samples at both ramps, which `signoff run` makes at ss_cold only. The trim bench powers each sample up once at code 16 and reads every code and temperature from operating points (`doc/runs/trim_ops_tt.txt` compares its figures with the earlier bench, which took 1838 CPU s at tt). The startup bench's 10 ms ramps set its time: the step is capped at 0.5 µs, because the core turns on within about 30 µs near 1.43 V and 10 µs steps stall there, so each such run takes about 20,400 time points (`doc/runs/bench_times.txt` records the step caps that were tried). KLU cut that bench from 3869 to 3418 CPU s.
+The CPU time (user and system) of each bench at the typical corner, from `/usr/bin/time signoff sim CONFIG BENCH --corner tt -j 8` on the build before the folded amplifier (extracted core), is given below. It was not measured again on this build, whose line bench is now a supply ramp of about 30 CPU s a run, whose loop, psrr and noise benches take their operating point from their AC run, and whose transients all use trtol = 1. `signoff sim` runs every row of a bench at the corner it is given, so trim includes its 20 mismatch samples and startup its 20 samples at both ramps, which `signoff run` makes at ss_cold only. The trim bench powers each sample up once at code 16 and reads every code and temperature from operating points (`doc/runs/trim_ops_tt.txt` compares its figures with the earlier bench, which took 1838 CPU s at tt). The startup bench's 10 ms ramps set its time: the step is capped at 0.5 µs, because the core turns on within about 30 µs near 1.43 V and 10 µs steps stall there, so each such run takes about 20,400 time points (`doc/runs/bench_times.txt` records the step caps that were tried). KLU cut that bench from 3869 to 3418 CPU s.
 
 | Bench | Runs | CPU (s) | Wall (s) |
 |---|---|---|---|
