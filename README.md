@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml --release` i
 
 The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes DRC with no violation, LVS (885 devices and 10 ports), the core bench (ΔVBE/T at the balanced point 181.3 to 186.6 µV/K, row 176 to 190) and both rule scripts with 0 violations, and signoff's verdict on it is SIGNOFF PASS. The area is 22,178 µm². Its planted fault `npn_ties_missing` is caught by lu_b_violations.
 
-The planted faults of the whole circuit are `startup_sense_grounded`, caught by function_typ, and `trim_segment_short`, caught by model_trimmed (see the model below), which CI runs, and two that only `signoff run --release` plants, because each repeats the 40 runs of startup_mismatch (about 70 CPU minutes). The nominal core starts without its injector. While the core carries no current, pbias stays near vdda and the second-stage load MPL is off, so MN3 holds the gate below vdda and the mirror turns on as the supply rises. Under mismatch the injector was needed with the 1.58 µA start-up rail, and both faults showed it at ss_cold with the 10 ms ramp: with MINJ's gate on vdda (`startup_injector_off`) 13 of 20 samples stayed dead, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 6 of 20. Neither fault has been planted since the rail was lowered to 0.3 µA and the filter was added, so these counts, and the release run below that caught both, are from the older circuit. The two patches were regenerated on the new rail and apply, and the next release run plants them again. No weaker injector can fail startup_settle, whose nominal runs settle as fast without injection (`doc/runs/faults_startup.txt`). `signoff run signoff/dogleg_vref.toml --release` in a fresh clone of the older circuit planted all four faults and caught each, with the verdict SIGNOFF PASS, in 70 min 29 s of wall time and 406 CPU minutes, of which the faults took 38 minutes of wall time.
+The planted faults of the whole circuit that CI runs are `startup_sense_grounded`, caught by function_typ, `trim_segment_short`, caught by model_trimmed (see the model below), `amp_sink_from_gate`, the second-stage sink biased from the gate node, caught by loop_gain_dc (the loop gain falls to 61 to 67 dB), and `startup_injector_off_nominal`, caught by function_typ. With the folded amplifier the nominal core no longer starts by itself at tt and ff_hot, so an injector that never conducts leaves VREF at 45 µV there. Two more faults are planted only by `signoff run --release`, because each repeats the 40 runs of startup_mismatch at ss_cold. In the last release run, with MINJ's gate on vdda (`startup_injector_off`) 12 of 20 samples stayed dead with the 10 µs ramp and 16 of 20 with the 10 ms ramp, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 9 and 16 of 20. The weak injector still starts the nominal core at every corner. `signoff run signoff/dogleg_vref.toml --release` in a fresh clone planted all five faults of that configuration and caught each, with the verdict SIGNOFF PASS, in 69 min 28 s of wall time and 217.4 CPU minutes, of which the faults took 41 minutes of wall time (`doc/runs/signoff_release.txt`).
 
 `make test` in a fresh clone of e7cf5bf took 20 min 21 s of wall time and 118.0 min of CPU (7082 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one), while two start-up faults of a release run took two more cores. Nearly all of it is `signoff run signoff/dogleg_vref.toml`: 1091 s for its rows and 96 s for its three faults that CI plants, and both configurations ended in SIGNOFF PASS. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The rows under mismatch take the largest share of the CPU: the 40 start-up runs of startup_mismatch and the 20 loop runs of loop_gain_mismatch, both at ss_cold. The line bench now ramps its supply in a transient and no longer spends minutes in gmin stepping at ss_cold and 125 °C. The CI run before the folded amplifier took 18 min 10 s and 125.3 CPU minutes.
 
