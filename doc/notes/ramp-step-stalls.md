@@ -86,3 +86,7 @@ At tt with the first-release amplifier, the bench gives the same figures before 
 | | overshoot_pct | 8.9206e-09 | 7.4513e-09 |
 
 The three runs took 166.8 CPU s before and 144.0 s after. These two signoff runs were made at different times on a shared machine, so the same decks were also run side by side in pairs, which gave 155.0 s before and 166.0 s after (7 % more). The 10 ms run grew from 20,194 to 20,295 time points and the 10 µs runs by about 5 %.
+
+## Every ramped transient
+
+With the drawn folded amplifier, the settling power-up of the command benches (default solver, 50 ns cap, 10 µs ramp) stopped the same way at tt and -40 °C (10.93 µs, just after the ramp), at ss and 3.6 V, -40 °C (11.79 µs) and at ff and 3.6 V, -40 °C (9.35 µs). With trtol=1 all three finished (scratch copies of the settle deck, extracted core), so the power_up, supply, stress and line benches and the power-ups of `dogleg_vref/deck.py` now set trtol=1 as the startup bench does.
