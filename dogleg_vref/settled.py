@@ -137,6 +137,16 @@ def renamed(lines, aliases):
     return "\n".join(result)
 
 
+def settle(corner):
+    """Nodesets of the reference settled at code 16 at the corner"""
+    # Settle with the default solver. A KLU power-up moved the nodesets by 1e-8 V, and the DC
+    # line sweep's operating point at ss_cold and 125 C then ran on through dynamic and true gmin
+    # stepping for over ten minutes.
+    figures = run(corner, "settle", [CODE], power_up([CODE], keep_state=True, temp=None, klu=False))
+    check_state(figures, f"code{CODE}", WINDOW_CODE16)
+    return nodesets(corner.folder / "power_up.raw")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dogleg_vref.settled")
     parser.add_argument("deck", type=Path)
@@ -146,12 +156,7 @@ def main(argv=None):
     corner = Corner()
     top = corner.root / "spice" / "dogleg_vref.spice"
 
-    # Settle the reference at the corner and keep its state, with the default solver. A KLU
-    # power-up moved the nodesets by 1e-8 V, and the line bench's operating point at ss_cold and
-    # 125 C then ran on through dynamic and true gmin stepping for over ten minutes.
-    figures = run(corner, "settle", [CODE], power_up([CODE], keep_state=True, temp=None, klu=False))
-    check_state(figures, f"code{CODE}", WINDOW_CODE16)
-    start = nodesets(corner.folder / "power_up.raw")
+    start = settle(corner)
 
     # the broken loop's top level, and the settled gate on both of its halves
     if args.split_gate:

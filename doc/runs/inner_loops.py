@@ -9,11 +9,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from dogleg_vref.deck import (DUT, INJECTOR, SOLVER, TOP_CELL, WINDOW_CODE16, Corner, check_state, circuit,
-                              command, nodesets, power_up, run, run_text)
+from dogleg_vref.deck import (DUT, INJECTOR, SOLVER, STEPPING, TOP_CELL, WINDOW_CODE16, Corner, check_state,
+                              circuit, command, run_text)
 from dogleg_vref.measure import MeasureError
 from dogleg_vref.netlist import logical_lines, read_text
-from dogleg_vref.settled import AMP_CELL, AMP_INSTANCE, CODE, node_positions, renamed
+from dogleg_vref.settled import AMP_CELL, AMP_INSTANCE, CODE, node_positions, renamed, settle
 
 SPLIT_AMP = f"{AMP_CELL}_split"
 SPLIT_TOP = f"{TOP_CELL}_split"
@@ -29,9 +29,6 @@ GOAL = 0.5
 
 MOS_MODEL = re.compile(r"sg13_(lv|hv)_[np]mos")
 DRAIN, GATE, SOURCE = 1, 2, 3
-
-# ngspice notes that an operating point took another way than Newton from the nodesets
-NOT_NEWTON = re.compile(r"gmin stepping|source stepping|transient op", re.IGNORECASE)
 
 Split = namedtuple("Split", "text node loads outside")
 
@@ -204,16 +201,9 @@ def bench(corner, include, nodes, cell):
     return text.replace(instance, f"xdut vdda 0 vref trim4 trim3 trim2 trim1 trim0 {' '.join(nodes)} {cell}")
 
 
-def settle(corner):
-    """Nodesets of the reference settled at code 16, as the settled benches make them"""
-    figures = run(corner, "settle", [CODE], power_up([CODE], keep_state=True, temp=None, klu=False))
-    check_state(figures, f"code{CODE}", WINDOW_CODE16)
-    return nodesets(corner.folder / "power_up.raw")
-
-
 def check_newton(corner, name):
     log = (corner.folder / f"{name}.log").read_text()
-    other = NOT_NEWTON.search(log)
+    other = STEPPING.search(log)
     if other:
         raise MeasureError(f"{name} left Newton ({other.group(0)})")
 

@@ -12,8 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from dogleg_vref.deck import DUT, INJECTOR, INJECTOR_LIMIT, SOLVER, WINDOW_CODE16, Corner, command, run_text
 from dogleg_vref.measure import MeasureError, read_rawfile
 from dogleg_vref.netlist import read_text
-from dogleg_vref.settled import GATE_AMP, GATE_CORE, LOOP_CELL, LOOP_FILE, amp_ports, renamed, split_gate
-from inner_loops import bench, check_newton, nodeset_value, settle
+from dogleg_vref.settled import GATE_AMP, GATE_CORE, LOOP_CELL, LOOP_FILE, amp_ports, renamed, settle, split_gate
+from inner_loops import bench, check_newton, nodeset_value
 
 STEP = 1e-6
 RANGE = 1e-3
