@@ -10,11 +10,13 @@
 * because at ss_cold and 125 C Newton misses that state from every start tried
 * (doc/notes/newton-npn-mismatch.md). doc/runs/line_dc.sp sweeps the supply by DC.
 .csparam vdd_corner = {vdd}
+.param t_top = {310u + (3.6 - vdd)/1k}
+.param t_bottom = {t_top + 10u + 1.1/1k}
+.param t_last = {t_bottom + 20u + (vdd - 2.5)/1k}
 .csparam t_hold = 300u
-.csparam t_end = {340u + (3.6 - vdd)/1k + 1.1/1k + (vdd - 2.5)/1k}
-vdda vdda 0 dc {vdd} pwl(0 0 100u {vdd} 300u {vdd} {310u + (3.6 - vdd)/1k} 3.6
-+ {320u + (3.6 - vdd)/1k} 3.6 {320u + (3.6 - vdd)/1k + 1.1/1k} 2.5
-+ {330u + (3.6 - vdd)/1k + 1.1/1k} 2.5 {340u + (3.6 - vdd)/1k + 1.1/1k + (vdd - 2.5)/1k} {vdd})
+.csparam t_end = {t_last}
+vdda vdda 0 dc {vdd} pwl(0 0 100u {vdd} 300u {vdd} {t_top} 3.6 {t_top + 10u} 3.6 {t_bottom} 2.5
++ {t_bottom + 10u} 2.5 {t_last} {vdd})
 
 * trim code 16 through 1 kOhm, 1 ns edges
 vbit4 bit4 0 dc {dvdd} pwl(0 0 1n {dvdd})

@@ -32,7 +32,7 @@ def ramp_source():
 
 
 def parameters():
-    return "\n".join(line for line in DECK.read_text().splitlines() if line.startswith(".csparam t_"))
+    return "\n".join(line for line in DECK.read_text().splitlines() if line.startswith((".param t_", ".csparam t_")))
 
 
 def simulate(tmp_path, vdd, offset=0.6):
