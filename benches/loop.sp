@@ -33,7 +33,7 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) v(gate_core) v(gate_amp) i(vprobe) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids] @n.xdut.xamp.xmpt.nsg13_hv_pmos[ids]
 
-* Each AC run solves its own operating point from the nodesets by Newton and keeps
+* Each AC run solves its own operating point from the nodesets by Newton (or gmin and source stepping) and keeps
 * it as a plot of its own, so no op is solved apart from them. No optran or
 * transient may come first, because AC after a pseudo-transient saw another
 * linearization.

@@ -27,7 +27,7 @@ xcfilt vref 0 cap_cmim w=36.5u l=36.5u m=1
 option reltol=1e-4 method=gear
 save v(vref) v(vdda) @n.xdut.xstart.xmins.nsg13_hv_pmos[ids]
 
-* The AC run solves its own operating point from the nodesets by Newton and keeps
+* The AC run solves its own operating point from the nodesets by Newton (or gmin and source stepping) and keeps
 * it as a plot of its own, so no op is solved apart from it. No optran or
 * transient may come first, because AC after a pseudo-transient saw another
 * linearization.

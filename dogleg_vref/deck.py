@@ -37,8 +37,8 @@ ANALYSIS = "Doing analysis at TEMP"
 STEPPING = re.compile(r"\b(?:Starting (?:\w+ )?(?:gmin|source) stepping|Transient op started)\b", re.IGNORECASE)
 
 # ngspice 45 keeps a pseudo-transient's integration coefficients. Every later .dc point of the run
-# then carries junction charges as in a transient step (VREF 55 to 88 uV high in the line bench at
-# ss_cold and 125 C), and AC after it linearizes differently, so a run in which one ran is refused.
+# then carries junction charges as in a transient step (VREF 55 to 88 uV high in the DC line sweep
+# at ss_cold and 125 C), and AC after it linearizes differently, so a run in which one ran is refused.
 PSEUDO_TRANSIENT = "Transient op started"
 
 # Longer steps stall the solver where the start-up inverter switches during the ramp.
