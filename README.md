@@ -53,7 +53,7 @@ Every figure below comes from `signoff run signoff/dogleg_vref.toml --release` i
 | Amplifier offset before trim, mean ± 3 sigma of 20 samples | quoted | -2.6 to +3.5 mV | all three |
 | VREF error before trim, mean ± 3 sigma of 20 samples | quoted | -4.0 to +4.2 % | all three |
 | Trim step, all 32 codes | 0.62 to 0.66 % | 0.639 to 0.657 % | ss_cold |
-| Largest hv device voltage, settled | 3.0 V or less | 2.85 V | ff_hot |
+| Largest hv VGS, VGD or VDS, settled | 3.0 V or less | 2.85 V | ff_hot |
 | Model against transistors, -40 to 125 °C, trimmed code | 1 mV or less | 0.162 mV (model bench) | ss_cold |
 | VREF at 27 °C after trim, 2000 model chips | within ±1 % | -0.36 % (model) | ss_cold |
 

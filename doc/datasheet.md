@@ -29,7 +29,7 @@ The subcircuit is `dogleg_vref` in `spice/dogleg_vref.spice`, with the pins in t
 
 The benches load vref with these two capacitors (cap_cmim, 18.2 µm and 36.5 µm square), and the loop, noise, PSRR and start-up figures below hold for that load. If your load differs, change it in the benches and rerun them before you rely on those figures. Do not draw DC current from vref. The output current is only about 3.9 µA, so a load of 10 nA already moves VREF by about 1.5 mV (0.26 %), and leakage on the vref net must be kept well below that.
 
-At 3.6 V the largest settled voltage on any hv device is 2.85 V (ff_hot), under the 3.0 V line of the kit's model cards (row startup_stress).
+At 3.6 V the largest settled VGS, VGD or VDS of any hv device is 2.85 V (ff_hot), under the 3.0 V lines of the kit's model cards (row startup_stress). The gate-to-bulk voltage is not held to the cards' 3.0 V VGB line, and the start-up inverter's NMOS exceeds it, because its gate sits near vdda once the core runs.
 
 ## Electrical characteristics
 
@@ -85,7 +85,7 @@ The check of the neighbour covers the small spread of the steps, which the map d
 
 VREF at every code at each corner's supply and temperature (codes bench, operating points from a settled power-up), with the step between neighbouring codes against the 0.62 to 0.66 % limits. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
-After trim, VREF over temperature stays within the box TC of the table. At tt and ff_hot the curve is the bandgap bow (9.6 and 9.4 ppm/°C). At ss_cold it is mostly a tilt from the process corner, about 2.3 mV from end to end, and the mismatch samples add tilts of their own. A trim at one temperature removes neither.
+After trim, VREF over temperature stays within the box TC of the table. At tt and ff_hot the curve is the bandgap bow (8.9 and 12.9 ppm/°C). At ss_cold it is mostly a tilt from the process corner, about 2.3 mV from end to end, and the mismatch samples add tilts of their own. A trim at one temperature removes neither.
 
 ![VREF after trim over temperature](vref_temp.png)
 
