@@ -61,7 +61,7 @@ The core alone (`signoff run signoff/vref_core.toml`, extracted layout) passes D
 
 The planted faults of the whole circuit that CI runs are `startup_sense_grounded`, caught by function_typ, `trim_segment_short`, caught by model_trimmed (see the model below), `amp_sink_from_gate`, the second-stage sink biased from the gate node, caught by loop_gain_dc (the loop gain falls to 61 to 67 dB), and `startup_injector_off_nominal`, caught by function_typ. With the folded amplifier the nominal core no longer starts by itself at tt and ff_hot, so an injector that never conducts leaves VREF at 45 µV there. Two more faults are planted only by `signoff run --release`, because each repeats the 40 runs of startup_mismatch at ss_cold. In the last release run, with MINJ's gate on vdda (`startup_injector_off`) 12 of 20 samples stayed dead with the 10 µs ramp and 16 of 20 with the 10 ms ramp, and with the series device MINS's gate on hr instead of lr (`startup_injector_weak`) 9 and 16 of 20. The weak injector still starts the nominal core at every corner. `signoff run signoff/dogleg_vref.toml --release` in a fresh clone planted all five faults of that configuration and caught each, with the verdict SIGNOFF PASS, in 69 min 28 s of wall time and 217.4 CPU minutes, of which the faults took 41 minutes of wall time (`doc/runs/signoff_release.txt`).
 
-`make test` in a fresh clone of a99cd1a took 14 min 42 s of wall time and 103.1 min of CPU (6185 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one). Nearly all of it is `signoff run signoff/dogleg_vref.toml`: 755 s for its rows and 97 s for its four faults that CI plants, and both configurations ended in SIGNOFF PASS. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The rows under mismatch take the largest share of the CPU: the 40 start-up runs of startup_mismatch and the 20 loop runs of loop_gain_mismatch, both at ss_cold. The line bench now ramps its supply in a transient and no longer spends minutes in gmin stepping at ss_cold and 125 °C. Earlier CI runs of this amplifier took 14 min 57 s and 104.0 CPU minutes (ee80060) and, sharing the machine with a release run, 20 min 21 s and 118.0 CPU minutes (e7cf5bf, three faults), and the CI run before the folded amplifier took 18 min 10 s and 125.3 CPU minutes.
+`make test` in a fresh clone of 4fd6a05 took 13 min 59 s of wall time and 95.5 min of CPU (5733 s of user and system time) on 8 cores (`/usr/bin/time bash .ci/run` with HOME unset, so that `.ci/run` made an empty one). Nearly all of it is `signoff run signoff/dogleg_vref.toml`: 690 s for its rows and 105 s for its four faults that CI plants, and both configurations ended in SIGNOFF PASS. That is under the 30-minute aim, and under the 150 CPU minutes that leave a 2-core machine room inside CI's 120 minutes. The rows under mismatch take the largest share of the CPU: the 40 start-up runs of startup_mismatch and the 20 loop runs of loop_gain_mismatch, both at ss_cold. The line bench now ramps its supply in a transient and no longer spends minutes in gmin stepping at ss_cold and 125 °C. Earlier CI runs of this amplifier took 14 min 42 s and 103.1 CPU minutes (a99cd1a), 14 min 57 s and 104.0 CPU minutes (ee80060) and, sharing the machine with a release run, 20 min 21 s and 118.0 CPU minutes (e7cf5bf, three faults), and the CI run before the folded amplifier took 18 min 10 s and 125.3 CPU minutes.
 
 The error amplifier folds the core pair's drains into NMOS sinks and cascodes, loads them with a degenerated PMOS mirror, and drives the gate node from a PMOS common source on vdda with the Miller capacitor around it, so the gate node follows vdda above the loop's crossover. Every current of the amplifier, the tail, the sinks, the second stage and the core's cascode line, comes from a beta-multiplier bias of its own, which a start node turns on during the supply ramp. `doc/notes/folded-amplifier.md` describes it. Its DC loop gain is 83 to 93 dB, the only inner loop left is the bias's own (0.44 to 0.45, `doc/runs/inner_loops.txt`), and its open-loop DC transfer has no second balance at tt and ff_hot (`doc/runs/open_loop.txt`). Newton does not reach the operating point at 125 °C in every case: the line bench's first point at ss_cold and 125 °C, the loop bench under npn mismatch at ff_hot and the AC benches at some 125 °C crossings miss it (`doc/notes/newton-npn-mismatch.md`). The line bench therefore ramps the supply in a transient, every bench prints which solver fallbacks each analysis needed, and a run that reached ngspice's pseudo-transient is refused (`doc/notes/pseudo-transient-fallback.md`). The items still open are listed in `signoff/pending`, which `make test` prints. Design failures met so far, each with its cause and fix, are in `doc/notes/`, recorded runs in `doc/runs/` (the crossings of supply, temperature and passives in `doc/runs/crossings.txt`), and the review of the plan in `doc/design_review.rst`.
 
