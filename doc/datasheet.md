@@ -85,7 +85,7 @@ The check of the neighbour covers the small spread of the steps, which the map d
 
 VREF at every code at each corner's supply and temperature (codes bench, operating points from a settled power-up), with the step between neighbouring codes against the 0.62 to 0.66 % limits. Source: extracted core, with the other cells from their schematics. Run: `signoff run signoff/dogleg_vref.toml` in CI (`make test`).
 
-After trim, VREF over temperature stays within the box TC of the table. At tt and ff_hot the curve is the bandgap bow (8.9 and 12.9 ppm/°C). At ss_cold it is mostly a tilt from the process corner, about 2.3 mV from end to end, and the mismatch samples add tilts of their own. A trim at one temperature removes neither.
+After trim, VREF over temperature stays within the box TC of the table. At tt and ff_hot the curve is the bandgap bow (8.9 and 12.9 ppm/°C, trim bench of the release run, extracted core). At ss_cold it is mostly a tilt from the process corner, about 2.3 mV from end to end, and the mismatch samples add tilts of their own. A trim at one temperature removes neither.
 
 ![VREF after trim over temperature](vref_temp.png)
 
